@@ -1,0 +1,210 @@
+"""Periodic steady state of the class-E stage with an ideal switch (Ron, Roff) and lossy lumped parts.
+
+State: choke current, drain voltage, tank current, C2 voltage, La current, Cm voltage, Lb current,
+trap current, trap capacitor voltage, and a constant 1 so that the supply enters the exponentials.
+"""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy.linalg import expm
+
+from .classe import SizingError
+from .match import Match
+
+STATES = 10
+
+
+@dataclass(frozen=True)
+class Circuit:
+    frequency: float
+    drain_supply: float
+    choke: float
+    choke_q: float
+    choke_rdc: float
+    shunt: float
+    ron: float
+    roff: float
+    on_fraction: float
+    tank_l: float
+    tank_c: float
+    q_inductor: float
+    match: Match | None
+    trap: bool = True
+    resistive_load: float = 0.0
+
+    def esr(self, inductance):
+        return 2 * math.pi * self.frequency * inductance / self.q_inductor
+
+
+@dataclass(frozen=True)
+class Result:
+    pout: float
+    pdc: float
+    efficiency: float
+    h2_dbc: float
+    v_turn_on: float
+    v_peak: float
+    supply_current: float
+    time: np.ndarray
+    drain: np.ndarray
+    output: np.ndarray
+
+    @property
+    def pout_dbm(self):
+        return 10 * math.log10(self.pout / 1e-3)
+
+
+def _matrix(circuit, switch_resistance):
+    m = circuit.match
+    omega = 2 * math.pi * circuit.frequency
+    rp = circuit.choke_q * omega * circuit.choke
+    rdc, r2 = circuit.choke_rdc, circuit.esr(circuit.tank_l)
+    a = np.zeros((STATES, STATES))
+    il1, vc1, il2, vc2, ila, vcm, ilb, ilt, vct, one = range(STATES)
+
+    # choke as L1 parallel Rp, behind Rdc: v_L1 (1 + Rdc/Rp) = VD - Rdc iL1 - vC1
+    k = 1 / (1 + rdc / rp)
+    v_l1 = np.zeros(STATES)
+    v_l1[one], v_l1[il1], v_l1[vc1] = k * circuit.drain_supply, -k * rdc, -k
+    a[il1] = v_l1 / circuit.choke
+    i_choke = v_l1 / rp
+    i_choke[il1] += 1
+
+    # drain node
+    a[vc1] = i_choke / circuit.shunt
+    a[vc1, il2] -= 1 / circuit.shunt
+    a[vc1, vc1] -= 1 / (switch_resistance * circuit.shunt)
+
+    if m is None:
+        return _resistive(circuit, a, v_l1, i_choke, switch_resistance, r2)
+    rl, ra, rb = m.load, circuit.esr(m.la), circuit.esr(m.lb)
+
+    # output node b and node a
+    v_b = np.zeros(STATES)
+    v_b[il2], v_b[ila], v_b[ilb] = rl, -rl, -rl
+    if circuit.trap and m.lt > 0:
+        v_b[ilt] = -rl
+    v_a = v_b.copy()
+    v_a[vcm] += 1
+
+    a[il2] = -v_a / circuit.tank_l
+    a[il2, vc1] += 1 / circuit.tank_l
+    a[il2, il2] -= r2 / circuit.tank_l
+    a[il2, vc2] -= 1 / circuit.tank_l
+    a[vc2, il2] = 1 / circuit.tank_c
+    a[ila] = v_a / m.la
+    a[ila, ila] -= ra / m.la
+    a[vcm, il2], a[vcm, ila] = 1 / m.cm, -1 / m.cm
+    a[ilb] = v_b / m.lb
+    a[ilb, ilb] -= rb / m.lb
+    if circuit.trap and m.lt > 0:
+        a[ilt] = v_b / m.lt
+        a[ilt, ilt] -= circuit.esr(m.lt) / m.lt
+        a[ilt, vct] -= 1 / m.lt
+        a[vct, ilt] = 1 / m.ct
+    else:
+        # inert trap states decay at once, so the period map stays regular
+        a[ilt, ilt] = a[vct, vct] = -omega * 1e3
+    return a, v_b, i_choke
+
+
+def _resistive(circuit, a, v_l1, i_choke, switch_resistance, r2):
+    """Tank straight into a resistor, as the closed-form sizing assumes; the Pi's states stay inert."""
+    il1, vc1, il2, vc2 = range(4)
+    load = circuit.resistive_load
+    if not load > 0:
+        raise SizingError("a circuit with no Pi needs a positive resistive_load")
+    a[il2, vc1] = 1 / circuit.tank_l
+    a[il2, il2] = -(r2 + load) / circuit.tank_l
+    a[il2, vc2] = -1 / circuit.tank_l
+    a[vc2, il2] = 1 / circuit.tank_c
+    for state in range(4, STATES - 1):
+        a[state, state] = -2 * math.pi * circuit.frequency * 1e3
+    v_out = np.zeros(STATES)
+    v_out[il2] = load
+    return a, v_out, i_choke
+
+
+def solve(circuit, points=400):
+    """Steady state over one period starting at turn-on, sampled at `points` instants."""
+    if not 0 < circuit.on_fraction < 1:
+        raise SizingError(f"on-fraction must lie between 0 and 1, got {circuit.on_fraction}")
+    for name in ("frequency", "drain_supply", "choke", "shunt", "ron", "roff", "tank_l", "tank_c"):
+        if not getattr(circuit, name) > 0:
+            raise SizingError(f"{name} must be positive")
+    period = 1 / circuit.frequency
+    a_on, v_b, i_choke = _matrix(circuit, circuit.ron)
+    a_off, _, _ = _matrix(circuit, circuit.roff)
+    n_on = max(2, round(points * circuit.on_fraction))
+    n_off = max(2, points - n_on)
+    t_on, t_off = circuit.on_fraction * period, (1 - circuit.on_fraction) * period
+    step_on, step_off = expm(a_on * t_on / n_on), expm(a_off * t_off / n_off)
+    period_map = np.linalg.matrix_power(step_off, n_off) @ np.linalg.matrix_power(step_on, n_on)
+
+    start = np.zeros(STATES)
+    start[-1] = 1
+    lhs = np.eye(STATES - 1) - period_map[:-1, :-1]
+    start[:-1] = np.linalg.solve(lhs, period_map[:-1, -1])
+
+    states, times = [start], [0.0]
+    for index in range(n_on):
+        states.append(step_on @ states[-1])
+        times.append((index + 1) * t_on / n_on)
+    for index in range(n_off):
+        states.append(step_off @ states[-1])
+        times.append(t_on + (index + 1) * t_off / n_off)
+    states, times = np.array(states), np.array(times)
+
+    output = states @ v_b
+    drain = states[:, 1]
+    supply = states @ i_choke
+    fundamental = _harmonic(times, output, period, 1)
+    second = _harmonic(times, output, period, 2)
+    load = circuit.match.load if circuit.match else circuit.resistive_load
+    pout = abs(fundamental) ** 2 / (2 * load)
+    current = np.trapezoid(supply, times) / period
+    pdc = circuit.drain_supply * current
+    return Result(pout, pdc, pout / pdc, 20 * math.log10(max(abs(second), 1e-30) / abs(fundamental)),
+                  drain[0], drain.max(), current, times, drain, output)
+
+
+def _harmonic(times, values, period, order):
+    phase = np.exp(-2j * math.pi * order * times / period)
+    return 2 * np.trapezoid(values * phase, times) / period
+
+
+def zvs_shunt(circuit, low=0.3e-12, high=15e-12, steps=80):
+    """Largest shunt capacitance at which the switch turns on at 0 V, or None.
+
+    Below the physical branch the drain rings at a higher frequency and crosses 0 V again,
+    so the scan runs down from the top and takes the first crossing only.
+    """
+    def turn_on(shunt):
+        return solve(replace(circuit, shunt=shunt), points=200).v_turn_on
+
+    grid = np.geomspace(high, low, steps)
+    above = grid[0]
+    if turn_on(above) <= 0:
+        return None
+    for below in grid[1:]:
+        if turn_on(below) <= 0:
+            break
+        above = below
+    else:
+        return None
+    for _ in range(40):
+        middle = 0.5 * (above + below)
+        if turn_on(middle) > 0:
+            above = middle
+        else:
+            below = middle
+    shunt = 0.5 * (above + below)
+    return shunt if single_hump(solve(replace(circuit, shunt=shunt), points=200)) else None
+
+
+def single_hump(result):
+    """True when the off-state drain rises once and falls once, as in class E; a ringing drain is another mode."""
+    slope = np.sign(np.diff(result.drain))
+    return np.count_nonzero(np.diff(slope[slope != 0]) < 0) <= 1
