@@ -11,15 +11,16 @@ vovr ovr_src 0 0
 xctrl clk_cal dec rst_src start_src ovr_src ovr_src ovr_src ovr_src ovr_src b0 b1 b2 b3 lat_en done vdd 0 pa_ctrl
 xcore rf_in en b0 b1 b2 b3 lat_en dec clk_cal drain vd vdd 0 pa_core
 
-.save v(out) v(drain) i(vdrain) i(vdd) v(b0) v(b1) v(b2) v(b3) v(done)
+.save v(out) v(drain) v(vdd) i(vdrain) i(vdd) v(b0) v(b1) v(b2) v(b3) v(done)
 .tran 2p {t_stop} 0 2p
-
-.meas tran vpk_v max v(drain)
-.meas tran t_done when v(done)={vdd/2} rise=1
-.meas tran done_ns param='t_done*1e9'
 
 .control
 run
+meas tran vpk_v max v(drain)
+let done_level = 0.5 * v(vdd)[length(v(vdd)) - 1]
+meas tran t_done when v(done)=$&done_level rise=1
+let done_ns = 1e9 * t_done
+print done_ns
 let idrain = -i(vdrain)
 let isupply = -i(vdd)
 wrdata cal.dat v(out) idrain isupply v(b0) v(b1) v(b2) v(b3)

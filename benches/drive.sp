@@ -15,7 +15,7 @@ xout g_pre gate vdd 0 pa_drv_out
 xsw drain gate 0 pa_sw
 
 * latch replica stage and divider clock input
-crep g_pre 0 60f
+crep g_pre 0 100f
 cck ck_div 0 10f
 
 * class-E load: choke from vdrain, shunt capacitance beside the switch, series tank into 12 ohm
@@ -31,7 +31,8 @@ vrepd repd 0 0.05
 xrep repd repg 0 pa_sw
 iref 0 repg 1m
 frep 0 repg vrepd 1
-rrep repg 0 1meg
+rrep repg 0 100k
+.nodeset v(repg)=0.65
 
 .save v(rf_in) v(gate) v(repg) v(sup) i(vsup)
 .tran 0.5p {tstop} 0 1p
@@ -48,13 +49,14 @@ let lo = 0.2*vdd_v
 let hi = 0.8*vdd_v
 let mid = 0.5*vdd_v
 
-* per period: on time at threshold, 20-80 edges, mid-rail delays
-* GATE follows RF_IN
+* per period, on time at threshold, 20-80 edges and mid-rail delays
+* the chain delay is close to a period, so delays pair RF_IN and GATE edges by count from the start
 let on_sum = 0
 let rise_sum = 0
 let fall_sum = 0
 let tpd_sum = 0
 let k = 1
+let k0 = floor(t0/period)
 repeat 4
   meas tran t_on when v(gate)=$&vth rise=$&k td=$&t0
   meas tran t_off when v(gate)=$&vth fall=1 td=$&t_on
@@ -65,11 +67,12 @@ repeat 4
   meas tran t_hi when v(gate)=$&hi fall=$&k td=$&t0
   meas tran t_lo when v(gate)=$&lo fall=1 td=$&t_hi
   let fall_sum = fall_sum + t_lo - t_hi
-  meas tran t_in when v(rf_in)=$&mid rise=$&k td=$&t0
-  meas tran t_out when v(gate)=$&mid rise=1 td=$&t_in
+  let n = k0 + k
+  meas tran t_in when v(rf_in)=$&mid rise=$&n
+  meas tran t_out when v(gate)=$&mid rise=$&n
   let tpd_sum = tpd_sum + t_out - t_in
-  meas tran t_in when v(rf_in)=$&mid fall=$&k td=$&t0
-  meas tran t_out when v(gate)=$&mid fall=1 td=$&t_in
+  meas tran t_in when v(rf_in)=$&mid fall=$&n
+  meas tran t_out when v(gate)=$&mid fall=$&n
   let tpd_sum = tpd_sum + t_out - t_in
   let k = k + 1
 end

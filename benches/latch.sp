@@ -1,7 +1,7 @@
 Drain sign latch, trip point over a slow drain ramp
 .param period={1/2.44e9}
 .param tfall=300p
-.param ramp_start=-0.08 ramp_stop=0.08 cycles=200
+.param ramp_start=-0.12 ramp_stop=0.12 cycles=300
 .param ramp_slope={(ramp_stop-ramp_start)/(cycles*period)}
 .param tstop={(cycles+2)*period}
 
@@ -10,13 +10,16 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 vone one 0 {vdd}
 
-* carrier at the final driver input, 35 ps edges; G_PRE falls at each switch turn-on
+* carrier at the final driver input with 35 ps edges, G_PRE falling at each switch turn-on
 vgp gp_src 0 pulse({vdd} 0 {tfall} 35p 35p {period/2-35p} {period})
 rgp gp_src g_pre 50
 
-* drain: flat at the ramp level V around each turn-on, at 2*vdrain - V between, so its mean
-* stays at vdrain; envelope from 0 so that the operating point sits at the drain mean
-vsq sq 0 pulse(-1 1 {tfall-100p} 40p 40p 165p {period})
+* drain waveform
+* flat at the ramp level V from 80 to 310 ps after each G_PRE fall, which covers the sampling
+* instant at every corner, and high between so that its mean stays at vdrain
+* the envelope starts at 0, so the operating point sits at the drain mean
+.param low_width=230p duty={(low_width+40p)/period}
+vsq sq 0 pulse({-duty/(1-duty)} 1 {tfall+40p} 40p 40p {low_width} {period})
 bdrain drain_src 0 v={vdrain + min(1, time/1n)*v(sq)*(ramp_start + ramp_slope*time - vdrain)}
 rdrain drain_src drain 1
 
@@ -42,7 +45,7 @@ meas tran t_rise when v(dec)=0.9 rise=1 td=2n
 let cycle = floor((t_rise - tfall)/period)
 
 * inputs and drain just before the decisions either side of the trip, latch in reset
-let t_one = tfall - 20p + cycle*period
+let t_one = tfall + 82p + cycle*period
 let t_zero = t_one - period
 meas tran sns_one find v(sns) at=$&t_one
 meas tran ref_one find v(ref) at=$&t_one
@@ -52,7 +55,7 @@ meas tran ref_zero find v(ref) at=$&t_zero
 meas tran drain_zero find v(drain) at=$&t_zero
 
 * divider ratio from the input swing between drain low and drain high
-let t_high = t_one - period/2
+let t_high = t_one - 120p
 meas tran sns_high find v(sns) at=$&t_high
 meas tran ref_high find v(ref) at=$&t_high
 meas tran drain_high find v(drain) at=$&t_high

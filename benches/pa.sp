@@ -20,20 +20,28 @@ xcore rf_in en b0 b1 b2 b3 lat_en dec clk_cal drain vd vdd 0 pa_core
 xldec dec 0 0 vdd vdd dec_load sky130_fd_sc_hd__buf_2
 xlclk clk_cal 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_1
 
-.save v(out) v(drain) v(xcore.gate) i(vdrain) i(vdd)
+.save v(out) v(drain) v(xcore.gate) v(vdd) i(vdrain) i(vdd)
 .tran 1p 40n 0 2p
-
-.meas tran vpk_v max v(drain)
-.meas tran t_on when v(xcore.gate)=vth rise=last
-.meas tran t_off when v(xcore.gate)=vth fall=last
-.meas tran on_fraction param='(t_off-t_on)*f0-floor((t_off-t_on)*f0)'
-.meas tran v_on find v(drain) when v(xcore.gate)=vth rise=last
-.meas tran v_on_mv param='1000*v_on'
 
 .control
 run
+meas tran vpk_v max v(drain)
+* on-fraction at the switch threshold (1 mA, tt)
+meas tran t_on when v(xcore.gate)=0.67 rise=last
+meas tran t_off when v(xcore.gate)=0.67 fall=last
+* the gate's rising edge kicks the drain up through Cgd, so the turn-on drain voltage
+* is taken where the gate starts to rise, at 10 % of VDD
+let gate_start = 0.1 * v(vdd)[length(v(vdd)) - 1]
+meas tran v_on find v(drain) when v(xcore.gate)=$&gate_start rise=last
 let idrain = -i(vdrain)
 let isupply = -i(vdd)
 wrdata pa.dat v(out) idrain isupply
+let on_time = t_off - t_on
+if on_time < 0
+  let on_time = on_time + 1/2.44e9
+end
+let on_fraction = on_time * 2.44e9
+let v_on_mv = 1000 * v_on
+print on_fraction v_on_mv
 .endc
 .end

@@ -1,7 +1,7 @@
 * bench surroundings of the core: supplies, carrier, output network and load
 .include $ROOT/spice/pa_core.spice
 .include $ROOT/spice/pa_out.spice
-.param f0=2.44g vth=0.45
+.param f0=2.44g
 
 * supplies from power-up through their source impedance
 vdd vdd_src 0 pwl(0 0 2n {vdd})

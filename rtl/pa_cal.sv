@@ -10,10 +10,10 @@ module pa_cal (
     output logic       done
 );
 
-  localparam logic [2:0] IDLE   = 3'd0;
-  localparam logic [2:0] WAIT   = 3'd1;
-  localparam logic [2:0] TRIAL  = 3'd2;
-  localparam logic [2:0] FINISH = 3'd3;
+  localparam logic [1:0] IDLE   = 2'd0;
+  localparam logic [1:0] WAIT   = 2'd1;
+  localparam logic [1:0] TRIAL  = 2'd2;
+  localparam logic [1:0] FINISH = 2'd3;
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -43,8 +43,8 @@ module pa_cal (
     else          dec_sample <= dec;
 
   // successive approximation
-  // a trial occupies 6 cycles: 2 to settle, dec sampled on the next 3, decision on the 6th
-  logic [2:0] state;
+  // each trial takes 6 cycles: 2 to settle, 3 dec samples, 1 to decide
+  logic [1:0] state;
   logic [2:0] count;
   logic [1:0] votes;
   logic [3:0] bit_sel;

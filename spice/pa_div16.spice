@@ -1,5 +1,5 @@
 * tspc toggle stage, output fed back as its own data
-* Q is dynamic while CLK is low, so a pull-down holds it at 0 while disabled
+* Q floats while CLK is low. HOLD pulls it to 0 while the divider is disabled.
 .subckt pa_div16_tff CLK Q HOLD VDD VSS wn=0.42 wp=0.42
 
 * input stage, follows !Q while CLK is low

@@ -1,5 +1,6 @@
 .subckt pa_sw DRAIN GATE VSS
-* 300 fingers of 5 um, 1.5 mm in all; a multiple of 4 from 240 to 360 gives 1.2 to 1.8 mm
+* 300 fingers of 5 um, 1.5 mm in all
+* fingers must be a multiple of 4, and 240 to 360 gives 1.2 to 1.8 mm
 .param fingers=300 finger_w=5 strip=0.29 row={fingers/2}
 * two rows, so that each stays under the model's 1010 um width limit
 * sources at both ends of a row, each 0.29 um diffusion strip shared by two fingers

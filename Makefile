@@ -1,0 +1,53 @@
+IVERILOG ?= iverilog
+PYTHON   ?= .venv/bin/python
+BUILD    := build
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench
+
+all: rtl
+
+# calibration logic for d_cosim
+rtl: $(BUILD)/cosim/pa_cal
+
+$(BUILD)/cosim/pa_cal: rtl/pa_cal_cosim.sv rtl/pa_cal.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s pa_cal_cosim -o $@ $^
+
+# self-checking bench and reset test in Icarus; the last line of each is the figure
+logic-bench: $(BUILD)/logic/tb_pa_cal $(BUILD)/logic/tb_pa_cal_reset
+	vvp -n $(BUILD)/logic/tb_pa_cal | tail -1
+	vvp -n $(BUILD)/logic/tb_pa_cal_reset | tail -1
+
+$(BUILD)/logic/%: rtl/%.sv rtl/pa_cal.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s $* -o $@ $^
+
+# output network from the sizing
+netlist:
+	PYTHONPATH=. $(PYTHON) -m pa_design.netlist spice/pa_out.spice
+
+netlist-check:
+	mkdir -p $(BUILD)
+	PYTHONPATH=. $(PYTHON) -m pa_design.netlist $(BUILD)/pa_out.spice
+	cmp spice/pa_out.spice $(BUILD)/pa_out.spice || { echo "spice/pa_out.spice is stale: run make netlist"; exit 1; }
+
+study:
+	PYTHONPATH=. $(PYTHON) -m pa_design.study doc/sizing_study.md
+
+# main job: calibration from power-up at typical
+sim: rtl
+	signoff sim signoff/classe_pa.toml cal --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: rtl netlist-check pytest
+	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
