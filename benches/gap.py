@@ -15,11 +15,30 @@ STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
 
+INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
+LOGIC = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
+
+
+def inline(text, root):
+    """The project's own includes written out, so that the logic's path can be linked as signoff does."""
+    return INCLUDE.sub(lambda match: inline((root / match[1]).read_text(), root), text)
+
+
 def write_deck(template, folder, name, parameters):
     root = Path.cwd()
-    body = (root / "benches" / f"{template}.sp").read_text().split("\n", 1)[1]
-    body = body.replace("$ROOT", str(root)).replace(f"wrdata {template}.dat", f"wrdata {name}.dat")
-    body = body.replace(".end\n", "").rstrip()
+    body = inline((root / "benches" / f"{template}.sp").read_text().split("\n", 1)[1], root)
+    for index, path in enumerate(dict.fromkeys(LOGIC.findall(body))):
+        # ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck
+        if not (root / path).is_file():
+            raise RuntimeError(f"{path} is missing: run make rtl")
+        link = folder / f"logic{index}"
+        link.unlink(missing_ok=True)
+        link.symlink_to(root / path)
+        body = body.replace(f'sim_args=["$ROOT/{path}"]', f'sim_args=["./{link.name}"]')
+    if "$ROOT" in body:
+        raise RuntimeError(f"benches/{template}.sp names $ROOT where it cannot be resolved")
+    body = body.replace(f"wrdata {template}.dat", f"wrdata {name}.dat")
+    body = re.sub(r"(?m)^\.end\s*$", "", body).rstrip()
     lines = [f"{name}: {template} deck of the gap bench",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',

@@ -1,19 +1,23 @@
-stop: carrier stop and restart behind EN, and shutdown at several carrier phases
+stop: carrier stop and restart behind EN and VD, and shutdown at several carrier phases
 .include $ROOT/spice/pa_core.spice
 .include $ROOT/spice/pa_out.spice
 .param f0=2.44g per={1/f0} code=8
 
-* sequence: EN falls 1 ns before each carrier stop and rises 1 ns after each restart
-.param t_on1=3n t_stop1=10n t_stop2=38n en_hold=0
+* VD falls to 0.38 of its level (0.2 V at ff_cold) over 10 ns, EN falls 2 ns later and 1 ns
+* before each carrier stop;
+* EN rises 1 ns after each restart and VD returns 1 ns after that
+.param t_on1=3n t_stop1=20n t_stop2=76n en_hold=0 vd_frac=0.38 vd_low={vd_frac*vdrain}
 .param n1={floor((t_stop1-0.1n)/per)} t_h={0.1n+n1*per} t_r1={t_h+20n}
 .param t_start2={t_r1+per/2} n2={floor((t_stop2-t_start2)/per)}
 .param t_l={t_start2+n2*per-per/2} t_r2={t_l+20n}
 .param t_off1={t_stop1-1n} t_on2={t_r1+1n} t_off2={t_l-1n} t_on3={t_r2+1n}
+.param t_vdn1={t_off1-12n} t_vup1={t_on2+1n} t_vdn2={t_off2-12n} t_vup2={t_on3+1n}
 
 * supplies from power-up through their source impedance
 vdd vdd_src 0 pwl(0 0 2n {vdd})
 rdd vdd_src vdd 1
-vdrain vd_src 0 pwl(0 0 2n {vdrain})
+vdrain vd_src 0 pwl(0 0 2n {vdrain} {t_vdn1} {vdrain} {t_vdn1+10n} {vd_low} {t_vup1} {vd_low} {t_vup1+10n} {vdrain}
++ {t_vdn2} {vdrain} {t_vdn2+10n} {vd_low} {t_vup2} {vd_low} {t_vup2+10n} {vdrain})
 rdrain vd_src vd 0.1
 * board bypass at the choke, off chip
 cbyp vd byp 1n
@@ -54,35 +58,45 @@ xout drain vd out 0 pa_out
 rload out 0 50
 
 .save v(drain) i(vdrain)
-.tran 1p 66n 0 2p
+.tran 1p 112n 0 2p
 
 .control
-* safe order, stopped high then low
+* datasheet order, stopped high then low
 run
 let idrain = -i(vdrain)
 meas tran vpk_v max v(drain)
+* from the first EN edge on, past the bypass charging at power-up
 meas tran id_peak max idrain from=3n
 let id_peak_ma = 1000 * id_peak
 print vpk_v id_peak_ma
 
-* carrier stopped high with EN left high
+* carrier stopped high with EN and VD left up, for the record
 alterparam en_hold = 1
+alterparam vd_frac = 1
 reset
-tran 1p 36n 0 2p
+tran 1p 46n 0 2p
 meas tran vpk_unsafe_v max v(drain)
 print vpk_unsafe_v
 
-* shutdown with the carrier running, EN falling at four phases a quarter period apart
+* EN falling with the carrier running and VD still up, for the record
 alterparam en_hold = 0
 alterparam t_stop1 = 1u
 alterparam t_stop2 = 2u
+alterparam t_off1 = 20n
+reset
+tran 1p 30n 0 2p
+meas tran vpk_en_first_v max v(drain) from=20n
+print vpk_en_first_v
+
+* shutdown in the datasheet order, EN falling at four phases a quarter period apart
+alterparam vd_frac = 0.38
 set vpk_shutdown = 0
 foreach quarter 0 1 2 3
-  let t_fall = 10e-9 + $quarter * 0.25 / 2.44e9
+  let t_fall = 20e-9 + $quarter * 0.25 / 2.44e9
   set t_fall = $&t_fall
   alterparam t_off1 = $t_fall
   reset
-  tran 1p 16n 0 2p
+  tran 1p 30n 0 2p
   meas tran vpk_phase max v(drain) from=$t_fall
   if vpk_phase > $vpk_shutdown
     set vpk_shutdown = $&vpk_phase

@@ -12,7 +12,7 @@ Q_INDUCTOR = 12.0
 Q_CHOKE = 40.0
 CHOKE = 20e-9
 CHOKE_RDC = 0.2
-RON_UM = 800.0          # ohm um, nfet_01v8 at VGS 1.8 V, tt
+RON_UM = 790.0          # ohm um, nfet_01v8 at VGS 1.8 V, tt (0.525 ohm at 1.5 mm)
 ROFF = 1e4
 DRIVER_MW_PER_MM = 23.0  # driver and gate power at tt, per mm of switch
 

@@ -12,8 +12,8 @@ from .network import solve, zvs_shunt
 # corner -> drain supply, MIM scale, on-fractions, Ron scale
 CORNERS = {
     "tt": (0.5, 1.0, (0.5,), 1.0),
-    "ss_hot": (0.475, 1.115, (0.47, 0.53), 1.45),
-    "ff_cold": (0.525, 0.885, (0.47, 0.53), 0.75),
+    "ss_hot": (0.475, 1.115, (0.47, 0.53), 1.41),
+    "ff_cold": (0.525, 0.885, (0.47, 0.53), 0.65),
 }
 LOGIC_MW = 3.0
 

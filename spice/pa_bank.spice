@@ -1,6 +1,9 @@
 .subckt pa_bank DRAIN B0 B1 B2 B3 VD VDD VSS
 * VDD is the buffers' supply and feeds nothing here
 
+* fixed part of C1, 1.25 pF, puts ZVS at code 8 at tt with the switch's 0.85 pF
+xc1 DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+
 * bit 0
 xu0 DRAIN B0 VD VSS pa_bank_unit
 

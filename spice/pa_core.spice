@@ -8,9 +8,6 @@ xsense DRAIN sns ref VSS pa_sense
 xlatch sns ref g_pre LAT_EN DEC VDD VSS pa_latch
 xdiv ck_div EN CLK_CAL VDD VSS pa_div16
 
-* fixed part of C1, 1.25 pF, so that code 8 meets ZVS at tt
-xc1 DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-
 * estimated wire loads, 0.2 fF/um of metal
 cw_gate gate VSS 60f
 cw_pre g_pre VSS 20f
