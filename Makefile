@@ -4,7 +4,7 @@ BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow
 
 all: rtl
 
@@ -51,3 +51,7 @@ pending:
 
 test: rtl netlist-check pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# stock OpenROAD flow of the calibration logic, timed at the slow and fast corners
+flow:
+	bash flow/run.sh

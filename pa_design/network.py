@@ -1,7 +1,9 @@
-"""Periodic steady state of the class-E stage with an ideal switch (Ron, Roff) and lossy lumped parts.
+"""Periodic steady state of the class-E stage with a switch (Ron, Roff, or a sampled conductance) and lossy lumped parts.
 
-State: choke current, drain voltage, tank current, C2 voltage, La current, Cm voltage, Lb current,
+State: choke current, C1 voltage, tank current, C2 voltage, La current, Cm voltage, Lb current,
 trap current, trap capacitor voltage, and a constant 1 so that the supply enters the exponentials.
+With no ESR on C1 the drain voltage is C1's; with one, the drain node has no capacitance of its own
+and its voltage is a fixed combination of the states.
 """
 
 import math
@@ -33,6 +35,9 @@ class Circuit:
     match: Match | None
     trap: bool = True
     resistive_load: float = 0.0
+    shunt_esr: float = 0.0
+    conductance: tuple = ()
+    injection: tuple = ()
 
     def esr(self, inductance):
         return 2 * math.pi * self.frequency * inductance / self.q_inductor
@@ -56,7 +61,7 @@ class Result:
         return 10 * math.log10(self.pout / 1e-3)
 
 
-def _matrix(circuit, switch_resistance):
+def _matrix(circuit, conductance, injection=0.0):
     m = circuit.match
     omega = 2 * math.pi * circuit.frequency
     rp = circuit.choke_q * omega * circuit.choke
@@ -64,21 +69,37 @@ def _matrix(circuit, switch_resistance):
     a = np.zeros((STATES, STATES))
     il1, vc1, il2, vc2, ila, vcm, ilb, ilt, vct, one = range(STATES)
 
-    # choke as L1 parallel Rp, behind Rdc: v_L1 (1 + Rdc/Rp) = VD - Rdc iL1 - vC1
+    # choke as L1 parallel Rp, behind Rdc: v_L1 (1 + Rdc/Rp) = VD - Rdc iL1 - v_drain
     k = 1 / (1 + rdc / rp)
-    v_l1 = np.zeros(STATES)
-    v_l1[one], v_l1[il1], v_l1[vc1] = k * circuit.drain_supply, -k * rdc, -k
+    supply = np.zeros(STATES)
+    supply[one], supply[il1] = k * circuit.drain_supply, -k * rdc
+
+    # drain node: choke, tank, switch, gate injection and C1
+    drain = np.zeros(STATES)
+    if circuit.shunt_esr > 0:
+        # no capacitance at the node itself, so its KCL gives the drain voltage
+        inflow = supply / rp
+        inflow[il1] += 1
+        inflow[il2] -= 1
+        inflow[one] += injection
+        inflow[vc1] += 1 / circuit.shunt_esr
+        drain = inflow / (k / rp + conductance + 1 / circuit.shunt_esr)
+        a[vc1] = drain / (circuit.shunt_esr * circuit.shunt)
+        a[vc1, vc1] -= 1 / (circuit.shunt_esr * circuit.shunt)
+    else:
+        drain[vc1] = 1
+    v_l1 = supply - k * drain
     a[il1] = v_l1 / circuit.choke
     i_choke = v_l1 / rp
     i_choke[il1] += 1
-
-    # drain node
-    a[vc1] = i_choke / circuit.shunt
-    a[vc1, il2] -= 1 / circuit.shunt
-    a[vc1, vc1] -= 1 / (switch_resistance * circuit.shunt)
+    if not circuit.shunt_esr > 0:
+        a[vc1] = i_choke / circuit.shunt
+        a[vc1, il2] -= 1 / circuit.shunt
+        a[vc1, vc1] -= conductance / circuit.shunt
+        a[vc1, one] += injection / circuit.shunt
 
     if m is None:
-        return _resistive(circuit, a, v_l1, i_choke, switch_resistance, r2)
+        return (*_resistive(circuit, a, drain, i_choke, r2), drain)
     rl, ra, rb = m.load, circuit.esr(m.la), circuit.esr(m.lb)
 
     # output node b and node a
@@ -89,8 +110,7 @@ def _matrix(circuit, switch_resistance):
     v_a = v_b.copy()
     v_a[vcm] += 1
 
-    a[il2] = -v_a / circuit.tank_l
-    a[il2, vc1] += 1 / circuit.tank_l
+    a[il2] = (drain - v_a) / circuit.tank_l
     a[il2, il2] -= r2 / circuit.tank_l
     a[il2, vc2] -= 1 / circuit.tank_l
     a[vc2, il2] = 1 / circuit.tank_c
@@ -107,17 +127,17 @@ def _matrix(circuit, switch_resistance):
     else:
         # inert trap states decay at once, so the period map stays regular
         a[ilt, ilt] = a[vct, vct] = -omega * 1e3
-    return a, v_b, i_choke
+    return a, v_b, i_choke, drain
 
 
-def _resistive(circuit, a, v_l1, i_choke, switch_resistance, r2):
+def _resistive(circuit, a, drain, i_choke, r2):
     """Tank straight into a resistor, as the closed-form sizing assumes; the Pi's states stay inert."""
     il1, vc1, il2, vc2 = range(4)
     load = circuit.resistive_load
     if not load > 0:
         raise SizingError("a circuit with no Pi needs a positive resistive_load")
-    a[il2, vc1] = 1 / circuit.tank_l
-    a[il2, il2] = -(r2 + load) / circuit.tank_l
+    a[il2] = drain / circuit.tank_l
+    a[il2, il2] -= (r2 + load) / circuit.tank_l
     a[il2, vc2] = -1 / circuit.tank_l
     a[vc2, il2] = 1 / circuit.tank_c
     for state in range(4, STATES - 1):
@@ -128,38 +148,72 @@ def _resistive(circuit, a, v_l1, i_choke, switch_resistance, r2):
 
 
 def solve(circuit, points=400):
-    """Steady state over one period starting at turn-on, sampled at `points` instants."""
+    """Steady state over one period starting at turn-on, sampled at `points` instants.
+
+    A sampled conductance (and gate injection) replaces the ideal switch: one step for each sample.
+    """
+    if circuit.conductance:
+        return _sampled(circuit)
     if not 0 < circuit.on_fraction < 1:
         raise SizingError(f"on-fraction must lie between 0 and 1, got {circuit.on_fraction}")
-    for name in ("frequency", "drain_supply", "choke", "shunt", "ron", "roff", "tank_l", "tank_c"):
-        if not getattr(circuit, name) > 0:
-            raise SizingError(f"{name} must be positive")
+    _check(circuit)
     period = 1 / circuit.frequency
-    a_on, v_b, i_choke = _matrix(circuit, circuit.ron)
-    a_off, _, _ = _matrix(circuit, circuit.roff)
+    a_on, v_b, i_on, drain_on = _matrix(circuit, 1 / circuit.ron)
+    a_off, _, i_off, drain_off = _matrix(circuit, 1 / circuit.roff)
     n_on = max(2, round(points * circuit.on_fraction))
     n_off = max(2, points - n_on)
     t_on, t_off = circuit.on_fraction * period, (1 - circuit.on_fraction) * period
     step_on, step_off = expm(a_on * t_on / n_on), expm(a_off * t_off / n_off)
-    period_map = np.linalg.matrix_power(step_off, n_off) @ np.linalg.matrix_power(step_on, n_on)
+    steps = [step_on] * n_on + [step_off] * n_off
+    times = np.concatenate(([0.0], t_on * np.arange(1, n_on + 1) / n_on, t_on + t_off * np.arange(1, n_off + 1) / n_off))
+    # each instant reads the drain as the step that leaves it sees it, the last as the first
+    supply = [i_on] * n_on + [i_off] * n_off + [i_on]
+    drain = [drain_on] * n_on + [drain_off] * n_off + [drain_on]
+    return _steady(circuit, steps, times, v_b, supply, drain)
+
+
+def _sampled(circuit):
+    count = len(circuit.conductance)
+    injection = circuit.injection or (0.0,) * count
+    if count < 4 or len(injection) != count:
+        raise SizingError("the switch needs at least 4 conductance samples and as many injection samples")
+    _check(circuit)
+    step = 1 / circuit.frequency / count
+    steps, supply, drain = [], [], []
+    for conductance, current in zip(circuit.conductance, injection):
+        a, v_b, i_choke, v_drain = _matrix(circuit, conductance + 1 / circuit.roff, current)
+        steps.append(expm(a * step))
+        supply.append(i_choke)
+        drain.append(v_drain)
+    return _steady(circuit, steps, step * np.arange(count + 1), v_b, supply + supply[:1], drain + drain[:1])
+
+
+def _check(circuit):
+    for name in ("frequency", "drain_supply", "choke", "shunt", "ron", "roff", "tank_l", "tank_c"):
+        if not getattr(circuit, name) > 0:
+            raise SizingError(f"{name} must be positive")
+
+
+def _steady(circuit, steps, times, v_b, supply, drain):
+    """Periodic solution of the chain of steps; supply and drain hold one row for each instant."""
+    period = 1 / circuit.frequency
+    period_map = np.eye(STATES)
+    for step in steps:
+        period_map = step @ period_map
 
     start = np.zeros(STATES)
     start[-1] = 1
     lhs = np.eye(STATES - 1) - period_map[:-1, :-1]
     start[:-1] = np.linalg.solve(lhs, period_map[:-1, -1])
 
-    states, times = [start], [0.0]
-    for index in range(n_on):
-        states.append(step_on @ states[-1])
-        times.append((index + 1) * t_on / n_on)
-    for index in range(n_off):
-        states.append(step_off @ states[-1])
-        times.append(t_on + (index + 1) * t_off / n_off)
-    states, times = np.array(states), np.array(times)
+    states = [start]
+    for step in steps:
+        states.append(step @ states[-1])
+    states = np.array(states)
 
     output = states @ v_b
-    drain = states[:, 1]
-    supply = states @ i_choke
+    drain = np.einsum("ij,ij->i", states, np.array(drain))
+    supply = np.einsum("ij,ij->i", states, np.array(supply))
     fundamental = _harmonic(times, output, period, 1)
     second = _harmonic(times, output, period, 2)
     load = circuit.match.load if circuit.match else circuit.resistive_load
@@ -168,6 +222,19 @@ def solve(circuit, points=400):
     pdc = circuit.drain_supply * current
     return Result(pout, pdc, pout / pdc, 20 * math.log10(max(abs(second), 1e-30) / abs(fundamental)),
                   drain[0], drain.max(), current, times, drain, output)
+
+
+def gated_switch(gate, period, bias, conductance, transcapacitance):
+    """Switch conductance and drain injection over one period, from the gate voltage at the edges of equal steps.
+
+    Each step takes the DC conductance at its mean gate voltage, and the injection is the gate-to-drain
+    transcapacitance times the gate's slew, so a rising edge pushes charge into the drain.
+    """
+    gate = np.asarray(gate, dtype=float)
+    step = period / (len(gate) - 1)
+    middle = 0.5 * (gate[1:] + gate[:-1])
+    injection = np.interp(middle, bias, transcapacitance) * np.diff(gate) / step
+    return tuple(np.interp(middle, bias, conductance)), tuple(injection)
 
 
 def _harmonic(times, values, period, order):

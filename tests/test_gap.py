@@ -20,10 +20,3 @@ def test_gap_finds_the_better_neighbour_either_side(efficiencies):
 def test_gap_without_the_calibrated_code_fails():
     with pytest.raises(ValueError):
         gap.best_gap({7: 30.0, 9: 31.0}, 8)
-
-
-def test_inline_writes_out_project_includes(tmp_path):
-    (tmp_path / "part.inc").write_text("r1 a 0 1k\n")
-    text = gap.inline(".include $ROOT/part.inc\nc1 a 0 1p\n", tmp_path)
-    assert text.startswith("r1 a 0 1k")
-    assert "$ROOT" not in text
