@@ -52,6 +52,7 @@ def blocks_deck(folder, mim_side):
     body = ["vbit bit_high 0 {vdd}",
             "vvd vd 0 {vdrain}",
             ""]
+    # both switch edges fall where the drain is near 0 V, so the switch is tabulated at a small drain voltage
     for index in range(BIASES):
         body += [f"* switch at gate bias {index}, small drain voltage",
                  f"vgate{index} gate{index} 0 dc {gate_bias(index)} ac 1",
@@ -116,6 +117,7 @@ def model_pout(drain_supply, mim, on_fraction, switch, shunt, gate):
     circuit = POINT.circuit(drain_supply=drain_supply, mim=mim, on_fraction=on_fraction, ron_scale=ron / POINT.ron, shunt=capacitance)
     bias = np.linspace(0, float(os.environ["SIGNOFF_VDD"]), BIASES)
     conductance, injection = gated_switch(gate, 1 / FREQUENCY, bias, switch["conductance"], switch["transcapacitance"])
+    # the drain loss grows about as f squared, so it enters as C1's series resistance
     circuit = replace(circuit, shunt_esr=loss / (omega * capacitance) ** 2, conductance=conductance, injection=injection)
     return solve(circuit).pout_dbm
 
