@@ -4,7 +4,7 @@ BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow crossings
 
 all: rtl
 
@@ -55,3 +55,7 @@ test: rtl netlist-check pytest
 # stock OpenROAD flow of the calibration logic, timed at the slow and fast corners
 flow:
 	bash flow/run.sh
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: rtl
+	signoff sim benches/crossings.toml drive ctrl latch pa -j 3 --out $(BUILD)/crossings

@@ -15,11 +15,12 @@ vgp gp_src 0 pulse({vdd} 0 {tfall} 35p 35p {period/2-35p} {period})
 rgp gp_src g_pre 50
 
 * drain waveform
-* flat at the ramp level V from 80 to 310 ps after each G_PRE fall, which covers the sampling
-* instant at every corner, and high between so that its mean stays at vdrain
+* flat at the ramp level V from 20 to 280 ps after each G_PRE fall, which covers the
+* evaluation from the replica's edge to the next G_PRE rise at every corner, and high
+* between so that its mean stays at vdrain
 * the envelope starts at 0, so the operating point sits at the drain mean
-.param low_width=230p duty={(low_width+40p)/period}
-vsq sq 0 pulse({-duty/(1-duty)} 1 {tfall+40p} 40p 40p {low_width} {period})
+.param low_width=260p duty={(low_width+40p)/period}
+vsq sq 0 pulse({-duty/(1-duty)} 1 {tfall-20p} 40p 40p {low_width} {period})
 bdrain drain_src 0 v={vdrain + min(1, time/1n)*v(sq)*(ramp_start + ramp_slope*time - vdrain)}
 rdrain drain_src drain 1
 
@@ -44,8 +45,8 @@ let tfall = 300e-12
 meas tran t_rise when v(dec)=0.9 rise=1 td=2n
 let cycle = floor((t_rise - tfall)/period)
 
-* inputs and drain just before the decisions either side of the trip, latch in reset
-let t_one = tfall + 82p + cycle*period
+* inputs and drain at the start of the decisions either side of the trip
+let t_one = tfall + 25p + cycle*period
 let t_zero = t_one - period
 meas tran sns_one find v(sns) at=$&t_one
 meas tran ref_one find v(ref) at=$&t_one
@@ -55,7 +56,7 @@ meas tran ref_zero find v(ref) at=$&t_zero
 meas tran drain_zero find v(drain) at=$&t_zero
 
 * divider ratio from the input swing between drain low and drain high
-let t_high = t_one - 120p
+let t_high = t_one - 80p
 meas tran sns_high find v(sns) at=$&t_high
 meas tran ref_high find v(ref) at=$&t_high
 meas tran drain_high find v(drain) at=$&t_high

@@ -109,7 +109,8 @@ Operating sequence
 
 1. Start the carrier at RF_IN.
 2. Raise EN. VD may be up already or rise after EN.
-3. Release rst_n and raise start. After 8 cycles of CLK_CAL the SAR tries each bit from the MSB,
+3. Once VD has settled, release rst_n and raise start. The SAR reads the drain's sign only, so a
+   calibration run while VD is still rising decides on offsets. After 8 cycles of CLK_CAL the SAR tries each bit from the MSB,
    waits 2 cycles, takes 3 decisions and keeps the bit on a majority of "drain below 0 V". done
    rises and lat_en falls after about 36 cycles (235 ns from start at tt).
 4. To stop, bring VD to 0.2 V or below with the carrier running, then lower EN. The carrier may
@@ -121,7 +122,8 @@ drain to 11 V at ff_cold (``vpk_unsafe_v``). In the order above the drain stays 
 1.79 V (``vpk_v``, ``vpk_shutdown_v``, stop bench at every corner).
 
 Override codes below 3 are unsafe at tt: the forced-code runs read 2.10 V at code 0 and 2.03 V at
-code 2 (pa bench at tt). The safe range at the other corners has not been measured.
+code 2 (pa bench at tt). At ff_cold every code is safe, with 1.86 V at code 0 and 1.69 V at code 15
+(pa bench at ff_cold). The ss corners have not been measured at the ends of the range.
 
 Characteristics
 ---------------

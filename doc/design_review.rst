@@ -72,8 +72,8 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - high
      - vpk is the maximum over the whole run (project row ``vpk``).
      - cal vpk_v: 1.795 V (tt), 1.861 V (ss_hot), 1.937 V (ss_cold), 1.940 V (ff_cold). The
-       forced code 0 at tt reads 2.10 V, so the safe override range is codes 3 to 15 at tt. pa
-       at override codes 0 and 15 at ff_cold has not been run.
+       forced code 0 at tt reads 2.10 V and code 2 2.03 V, so the safe override range is codes 3
+       to 15 at tt. pa at override codes 0 and 15 at ff_cold: 1.86 V and 1.69 V.
    * - R9
      - A stopped carrier with the switch held on grows the choke current.
      - high
@@ -119,9 +119,84 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - The turn-on drain voltage and the latch's reference instant are taken at the start of the
        gate's rise, 10 % of VDD.
      - pa forced-code sweep at tt, as in R1. Note ``doc/notes/gate_kick.rst``.
+   * - N3
+     - At ff_cold no code gives ZVS, and the drain at turn-on falls as the code rises (808 mV at
+       code 0, 423 mV at code 15), so every decision reads "C1 too large" and the SAR walks to
+       code 0, the worst code (24.5 % against 32.1 % at code 15).
+     - high
+     - None yet. The sign of the drain alone cannot tell the two sides of the ZVS minimum apart
+       when the minimum stays above 0 V. The choice between a wider trim (load reactance) and a
+       search that follows the minimum belongs to the next review, with R2.
+     - pa at ff_cold, codes 0 and 15 (``--at code=0,15``). Rows de and func_range pending.
    * - N2
      - A bench with ``.meas`` lines and a ``.control`` block ran its transient twice, and the
        second run of d_cosim was dead.
      - medium
      - Measures are taken inside the ``.control`` block.
      - cal at tt runs once and ends at code 8. Note ``doc/notes/meas_rerun.rst``.
+
+Review of the changed plan
+--------------------------
+
+The changes made after the first transistor circuit (the latch's reference instant at the start of
+the gate's rise, VD brought down before EN falls, the double-tail comparator and the bench
+definitions) were reviewed by a reviewer who had only the specification and a description of the
+changes. The reviewer used an ideal-switch model of the network and hand calculation. No circuit
+was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - The drain rises about 175 mV while the gate goes from 10 % of VDD to the switch
+       threshold, so a +-5 ps aperture can read 2 to 3 LSB wrong at ff_cold, where each code below
+       ZVS adds about 45 mV of peak drain voltage.
+     - high
+     - Open. In the transistor runs the drain is flat before the reference instant (-17 mV 8 ps
+       before it at tt, code 8) and rises about 4.5 mV/ps after it, so the error is one-sided. The
+       aperture row will be stated in drain millivolts once the aperture bench exists.
+     - Pending: aperture bench reporting the drain error in mV at every corner.
+   * - P2
+     - The design point does not meet 8 dBm at ss_hot (7.2 to 7.4 dBm in the reviewer's model,
+       5.6 to 5.9 dBm in the transistors).
+     - high
+     - Open, as R2. A larger La gives about 0.1 dB (reviewer's model). The study is to be rerun with
+       8 dBm at ss_hot as a constraint and the 70 mW limit.
+     - Row pout, pending.
+   * - P3
+     - A SAR started while VD is still ramping decides on offsets alone and can end near code 0.
+     - high
+     - The datasheet's sequence raises start only once VD has settled. No circuit holds the SAR.
+     - Pending: cal with EN first and a slow VD ramp.
+   * - P4
+     - Any abort at full VD (EN early, the carrier stopping, VDD browning out) still rings the drain
+       to 2.4 V, and the shutdown rule depends on the SoC's regulator.
+     - medium
+     - Open. A damping switch across the choke while EN is low (about 13 ohm) would hold the ring
+       near 1.25 V by the reviewer's estimate. Not built.
+     - stop bench prints ``vpk_en_first_v`` (2.36 V at ff_cold) for the record. Pending.
+   * - P5
+     - A reference that does not follow the drain's own DC level reads the supply range as 2.7 LSB.
+     - medium
+     - Already in the design: SNS and REF are biased from the drain's own filtered level, REF
+       through a 1-k divider (R7).
+     - cal at tt ends at the forced-code sweep's ZVS code. A VD sweep at a fixed code is not run.
+   * - P6
+     - The drain efficiency measured at the VD source behind a large bypass reads high while the
+       bypass settles.
+     - medium
+     - None needed: the bench's bypass is 1 nF behind 0.1 ohm (0.15 ns with its ESR), far shorter
+       than the time from the last code change to the window.
+     - cal: the window starts 33 ns after done.
+   * - P7
+     - A decision in the first ten carrier cycles after a code change can read a transient.
+     - low
+     - Already in the design: the SAR waits 2 CLK_CAL cycles (32 carrier cycles) before its three
+       decisions, and the Pout window starts 33 ns after the last code change.
+     - cal at tt: code 8, as the forced-code sweep.

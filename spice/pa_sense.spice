@@ -1,14 +1,15 @@
 .subckt pa_sense DRAIN SNS REF VSS
 
 * drain divider
-* equal top and bottom capacitors keep k = C/(2C + Cin) at 0.45 across the MIM corners,
-* with about 25 fF of latch input and resistor capacitance on SNS
+* k = Ctop/(Ctop + Cbot + Cin) is 0.41 to 0.44 over the corners with about 50 fF of latch
+* input on SNS; Cbot is trimmed so that the reference error referred to the drain stays within
+* one LSB at every corner
 xct SNS DRAIN sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xcb SNS VSS sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcb SNS VSS sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
 
 * dummy divider, so REF matches SNS and the latch kickback stays common mode
 xcdt REF VSS sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xcdb REF VSS sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcdb REF VSS sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
 
 * drain mean, 50 ns
 xrf DRAIN mean VSS sky130_fd_pr__res_high_po_0p35 l=50
