@@ -4,7 +4,7 @@ BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow crossings
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow crossings plots
 
 all: rtl
 
@@ -59,3 +59,7 @@ flow:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: rtl
 	signoff sim benches/crossings.toml drive ctrl latch pa -j 3 --out $(BUILD)/crossings
+
+# datasheet curve: forced-code sweep at tt
+plots: rtl
+	$(PYTHON) doc/plots/code_sweep.py doc/plots/code_sweep_tt.png $(BUILD)/plots

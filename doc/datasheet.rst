@@ -128,6 +128,12 @@ code 2 (pa bench at tt). At ff_cold every code is safe, with 1.86 V at code 0 an
 Characteristics
 ---------------
 
+.. figure:: plots/code_sweep_tt.png
+
+   Forced-code sweep at tt, schematic (``make plots``, pa bench at codes 0 to 15). The drain
+   voltage where the gate starts to rise crosses 0 V between codes 8 and 9, and stays negative
+   down to code 0, so the SAR's decisions are monotonic over the whole range at tt.
+
 Calibrated from power-up with the SAR in d_cosim (cal bench), schematic.
 
 .. list-table::
@@ -141,42 +147,44 @@ Calibrated from power-up with the SAR in d_cosim (cal bench), schematic.
      - Limit
    * - Calibrated code
      - 8
-     - 0
-     - 0
+     - 12
+     - 12
      - 0
      - 1 to 14
    * - Pout (dBm)
      - 8.06
-     - 6.18
-     - 6.58
+     - 4.83
+     - 5.21
      - 8.52
      - at least 8
    * - Drain efficiency (%)
      - 31.5
-     - 26.5
-     - 27.8
+     - 32.5
+     - 34.1
      - 24.5
      - at least 30
    * - Total supply power (mW)
      - 54.3
-     - 41.9
-     - 42.1
+     - 36.3
+     - 35.7
      - 72.2
      - at most 70 at tt
    * - Second harmonic (dBc)
      - -30.8
-     - -22.2
-     - -22.2
+     - -28.1
+     - -27.8
      - -15.3
      - at most -30 at tt
    * - Peak drain voltage over the run (V)
      - 1.80
-     - 1.86
-     - 1.94
+     - 1.55
+     - 1.60
      - 1.94
      - at most 1.98
 
-At ss and ff_cold the first-cut latch ends every calibration at code 0. At ss_hot the forced-code
-sweep puts ZVS between codes 2 and 4, with 5.6 to 5.9 dBm there. At ff_cold no code gives ZVS,
-because the low MIM corner takes the tank below the ZVS edge (``doc/notes/zvs_edge.rst``). These
-rows are open in ``signoff/pending``.
+At tt the calibration ends at code 8, the code at which the forced-code sweep finds the drain at
+0 V when the gate starts to rise. At ss the latch samples about 125 ps late and the calibration
+ends at code 12, against a ZVS code of about 3 (``doc/notes/latch_late.rst``). At ss_hot even the
+ZVS code gives only 5.6 to 5.9 dBm. At ff_cold no code gives ZVS, because the low MIM corner takes
+the tank below the ZVS edge (``doc/notes/zvs_edge.rst``), and the SAR ends at code 0. These rows
+are open in ``signoff/pending``.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before the first circuit by reviewers who had only the specification and the
 plan, working cases by hand and with an ideal-switch solution of the network. Their findings R1 to
 R12 are below with the fix carried by the design and the run that covers each. A second reading of
-the plan gave cases S1 to S3. Findings N1 and N2 came from the first transistor runs. Figures name
+the plan gave cases S1 to S3. Findings N1 to N3 came from the first transistor runs. Figures name
 their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schematic unless stated.
 
 .. list-table::
@@ -32,9 +32,9 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
        ``doc/sizing_study.md``). No point of the study holds ZVS at cap low together with 8 dBm at
        ss_hot. The design point keeps tt. A second trim of the load reactance is left to the next
        review.
-     - cal at ss_hot: 6.18 dBm, code 0. cal at ff_cold: code 0, no ZVS. The forced-code sweep at
-       ss_hot crosses 0 V between codes 2 and 4, with 5.6 to 5.9 dBm there. Rows pout, de and
-       func_range are pending.
+     - cal at ss_hot: 4.83 dBm at code 12 (the late latch, R4). cal at ff_cold: code 0, no ZVS.
+       The forced-code sweep at ss_hot crosses 0 V between codes 2 and 4, with 5.6 to 5.9 dBm
+       there, so the row misses even at the right code. Rows pout, de and func_range are pending.
    * - R3
      - Gate duty taken at mid-rail is not the switch's on-fraction.
      - medium
@@ -47,21 +47,24 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - high
      - Latch clocked from G_PRE through a replica of pa_drv_out's stage behind the LAT_EN gate.
        The reference instant is the start of the gate's rise (N1).
-     - aperture bench, project row ``lead_ps``. Result: see the aperture row of the results in
-       the README. cal at tt ends at code 8, the forced-code sweep's ZVS code.
+     - aperture bench, project row ``lead``: the latch samples 98.9 ps (tt), 124.6 (ss_hot),
+       124.9 (ss_cold) and 72.5 ps (ff_cold) after the start of the gate's rise, so the row is
+       pending (``doc/notes/latch_late.rst``). cal at tt ends at code 8, the forced-code sweep's
+       ZVS code, but at ss_hot and ss_cold it ends at code 12 against a ZVS code of about 3.
    * - R5
      - Sense errors budgeted in mV rather than LSB.
      - medium
      - Budget in LSB. One LSB moves the drain at turn-on by 22 mV at tt (forced-code sweep), k is
        0.45, so 3 sigma of the latch offset within one LSB needs sigma at most 3.3 mV.
-     - latch ``--samples 40``: sigma 5.24 mV on the first-cut latch, under the 8 mV row but over
-       the 3.3 mV budget. cal at ff_cold with the two worst latch seeds has not been run.
+     - latch ``--samples 40`` at tt: sigma 5.6 mV, under the 8 mV row but over the 3.3 mV
+       budget. cal at ff_cold with the two worst latch seeds has not been run.
    * - R6
      - Kickback onto SNS alone gives a systematic offset.
      - medium
      - REF has the same dummy divider and bias resistance as SNS.
-     - latch bench, project row ``offset_mean`` (one LSB, 22 mV at the drain): first-cut latch
-       15 mV (tt), 24 mV (ss_hot), 83 mV (ss_cold), 16 mV (ff_cold).
+     - latch bench, project row ``offset_mean`` (one LSB, 22 mV at the drain): -10.8 mV (tt),
+       -10.8 (ss_hot), 18.8 (ss_cold), -13.2 (ff_cold). At the crossing ss with low passives it
+       reads -22.0 mV (``doc/crossings.rst``).
    * - R7
      - REF ignores the choke's DC drop.
      - low
@@ -78,8 +81,10 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - A stopped carrier with the switch held on grows the choke current.
      - high
      - EN forces G_PRE high and GATE low, and stops the divider. rst_n asserts asynchronously.
-     - stop bench at ff_cold (carrier held 20 ns at each level with EN low, and once with EN
-       left high). Logic reset test with the clock held: ``reset_x = 0`` (``make logic-bench``).
+     - stop bench at every corner (carrier held 20 ns at each level behind EN in the datasheet's
+       order, and once with EN left high): at most 1.79 V in the datasheet's order, 11.2 V at
+       ff_cold with EN left high. Logic reset test with the clock held: ``reset_x = 0``
+       (``make logic-bench``).
    * - R10
      - Driver power exceeds its budget.
      - medium
@@ -95,8 +100,8 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - CPU time of the longest runs.
      - low
      - Benches save only measured nodes and take their measures in one pass (N2).
-     - cal at tt about 4.5 minutes, gap at tt 4 minutes 56 seconds (wall, with other runs on the
-       machine).
+     - cal about 4.5 minutes a corner, gap 4 minutes 56 seconds at tt and 7 minutes for all four
+       corners four at a time (wall, 8 cores, with other runs on the machine).
    * - S1
      - Capacitance-only extraction hides the switch straps' resistance.
      - medium
@@ -106,11 +111,14 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - Shutdown with EN falling while the carrier runs can push the drain above 1.98 V.
      - high
      - See the stop bench.
-     - stop bench ``vpk_shutdown_v`` with EN falling at several carrier phases, at ff_cold.
+     - EN falling at full VD reaches 2.36 V at ff_cold (stop bench ``vpk_en_first_v``). The
+       datasheet now brings VD to 0.2 V or below before EN falls, and the stop bench's
+       ``vpk_shutdown_v`` (EN falling at four carrier phases in that order) is at most 1.18 V,
+       held by the project row ``shutdown_vpk``.
    * - S3
      - The latch offset budget is broken at 8 mV, and calibration runs only with a nominal latch.
      - high
-     - Latch sigma target 3.3 mV (k times one LSB over 3).
+     - Latch sigma target 3.3 mV (k times one LSB over 3). The comparator reaches 5.6 mV.
      - Pending: cal and gap with the latch input pair skewed to +3 and -3 sigma.
    * - N1
      - The gate's rise kicks the drain up through Cgd, so the drain at the switch threshold never

@@ -27,11 +27,32 @@ loss of their Q (12, and 40 for the choke) and the kit's MIM capacitors. The cal
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Each names the bench and
-corner of the run that made it. The rows, limits and what is still open are in
+Every figure below is from the schematic of the analog blocks (none is drawn yet), except the
+logic's slack, which is from its routed layout. Each names the bench and corner that made it. The rows, limits and what is still open are in
 `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | status |
+|---|---|---|---|---|---|---|---|
+| 1 Pout after calibration (dBm) | at least 8 | 8.06 | 4.83 | 5.21 | 8.52 | cal | pending |
+| 2 drain efficiency (%) | at least 30 | 31.5 | 32.5 | 34.1 | 24.5 | cal | pending |
+| 3 total supply power (mW) | at most 70 at tt | 54.3 | | | | cal | met |
+| 4 efficiency gap to the best neighbour (points) | at most 3 | 0.96 | 0.34 | 0.17 | 1.05 | gap | met |
+| 5 second harmonic (dBc) | at most -30 at tt | -30.8 | | | | cal | met |
+| 6 latch offset sigma, 40 samples (mV) | at most 8 | 5.70 | | | | latch | met |
+| 7 model against transistors (dB) | at most 0.5 | 0.30 | 0.09 | 0.10 | 0.79 | model | pending |
+| calibrated code | 1 to 14 | 8 | 12 | 12 | 0 | cal | pending |
+| Pout at code 8, no calibration (dBm) | at least 8 at tt | 8.06 | | | | pa | met |
+| peak drain voltage over the run (V) | at most 1.98 | 1.80 | 1.55 | 1.60 | 1.94 | cal | met |
+| latch lead on the gate's start (ps) | -5 to 5 | -98.9 | -124.6 | -124.9 | -72.5 | aperture | pending |
+| latch offset referred to the drain (mV) | -22 to 22 | -10.8 | -10.8 | 18.8 | -13.2 | latch | met |
+| peak drain voltage at stop and restart (V) | at most 1.98 | 1.79 | 1.49 | 1.54 | 1.79 | stop | met |
+| peak drain voltage at shutdown (V) | at most 1.98 | 0.81 | 0.52 | 0.54 | 1.19 | stop | met |
+| setup and hold slack of the logic (ns) | at least 0 | 0.763 and 0.110 | | | | flow | met |
+
+All figures above are from one run of `.ci/run` on a clean clone (`make
+test`, report in `build/signoff/classe_pa/`), which ended SIGNOFF OPEN. The stretch rows (40 % at
+tt, 10 dBm at the worst corner) are missed. That run took 13.5 minutes on 8 cores. Run alone
+through `signoff sim`, cal takes about 4.5 minutes a corner and gap about 5 minutes at tt.
 
 ## Commands
 
@@ -42,6 +63,9 @@ RESULTS_TABLE
 | `make study` | the sizing study over MIM, on-fraction, supply and switch corner, into `doc/sizing_study.md` |
 | `make netlist` | writes `spice/pa_out.spice` from the design point |
 | `make logic-bench` | the SAR's self-checking bench and reset test in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
+| `make plots` | the datasheet's forced-code sweep at tt |
 
 `.ci/run` installs what the project uses (a local `.venv` with the packages in `requirements.txt`)
 and calls `make test`.
@@ -60,5 +84,6 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | `rtl/` | the SAR, its d_cosim wrapper and its Icarus benches |
 | `pa_design/` | class-E sizing, Pi match, network solver, sizing study, netlist writer and waveform measurement |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `doc/` | design review, sizing study and design notes |
+| `doc/` | datasheet, design review, sizing study, crossings, design notes and plots |
+| `flow/` | the OpenROAD configuration, constraints and script of the logic |
 | `tests/` | Python tests, planted faults in `tests/faults/` |
