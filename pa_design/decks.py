@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -66,3 +67,12 @@ def simulate(path):
 def figures(text):
     """Every `name = number` line of a log, the last one winning."""
     return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+
+
+def main_or_exit(main):
+    """Run a command bench's main; any failed run or missing figure exits non-zero, as the sign-off needs."""
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
