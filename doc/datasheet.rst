@@ -18,11 +18,13 @@ differs in three ways.
 - The switch is a thin-oxide nfet_01v8 on a 0.5 V drain supply, which keeps the peak drain voltage
   under 1.98 V. A thick-oxide switch was rejected because its output capacitance alone exceeds the
   C1 that an 8 dBm load needs. At 1.5 mm the thin-oxide switch has 0.85 pF at 0.5 V (1.07 pF at
-  0 V, 0.69 pF at 1.8 V), which is already a fifth of the typical ZVS C1 of 4 pF.
+  0 V, 0.69 pF at 1.8 V; scratch AC runs of pa_sw at tt, schematic), which is already a fifth of
+  the typical ZVS C1 of 4 pF.
 - The stage is sized with finite-QL, finite-choke forms at QL 2.5, not the infinite-QL forms, and
   checked with a periodic steady-state solution of the lossy network.
 - A series Lt-Ct trap resonant at 4.88 GHz sits across the 50 ohm load. Without it the second
-  harmonic is -16.6 dBc at the design point (model), against -30.8 dBc with it (cal at tt).
+  harmonic is -16.6 dBc at the design point (model, ``make study``), against -30.8 dBc with it
+  (cal at tt, schematic, CI run).
 
 Design point
 ------------
@@ -58,7 +60,8 @@ Design point
      - 0.096 pF at the drain
      - 22 mV of turn-on drain voltage for each code at tt
 
-The sizing study over MIM 0.885 to 1.115, on-fraction 0.47 to 0.53, drain supply and switch corner
+The values come from the sizing code (``make netlist``). Ron and the LSB are from the model bench
+and the forced-code sweep at tt (schematic). The sizing study (model) over MIM 0.885 to 1.115, on-fraction 0.47 to 0.53, drain supply and switch corner
 is in ``doc/sizing_study.md``.
 
 Pins
@@ -134,7 +137,7 @@ Characteristics
    voltage where the gate starts to rise crosses 0 V between codes 8 and 9, and stays negative
    down to code 0, so the SAR's decisions are monotonic over the whole range at tt.
 
-Calibrated from power-up with the SAR in d_cosim (cal bench), schematic.
+Calibrated from power-up with the SAR in d_cosim (cal bench in the CI run), schematic.
 
 .. list-table::
    :header-rows: 1

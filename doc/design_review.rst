@@ -28,8 +28,8 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
    * - R2
      - MIM spread of C2 and Cm moves X/R past what a C1 trim can follow.
      - high
-     - Sizing study over MIM 0.885 to 1.115, on-fraction 0.47 to 0.53 and VD (``make study``,
-       ``doc/sizing_study.md``). No point of the study holds ZVS at cap low together with 8 dBm at
+     - Sizing study (model) over MIM 0.885 to 1.115, on-fraction 0.47 to 0.53 and VD (``make
+       study``, ``doc/sizing_study.md``). No point of the study holds ZVS at cap low together with 8 dBm at
        ss_hot. The design point keeps tt. A second trim of the load reactance is left to the next
        review.
      - cal at ss_hot: 4.83 dBm at code 12 (the late latch, R4). cal at ff_cold: code 0, no ZVS.
@@ -49,15 +49,17 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
        The reference instant is the start of the gate's rise (N1).
      - aperture bench, project row ``lead``: the latch samples 98.9 ps (tt), 124.6 (ss_hot),
        124.9 (ss_cold) and 72.5 ps (ff_cold) after the start of the gate's rise, so the row is
-       pending (``doc/notes/latch_late.rst``). cal at tt ends at code 8, the forced-code sweep's
+       pending (``doc/notes/latch_late.rst``, and ``doc/notes/latch_reset.rst`` for the
+       first cut's reset at ss_cold). cal at tt ends at code 8, the forced-code sweep's
        ZVS code, but at ss_hot and ss_cold it ends at code 12 against a ZVS code of about 3.
    * - R5
      - Sense errors budgeted in mV rather than LSB.
      - medium
      - Budget in LSB. One LSB moves the drain at turn-on by 22 mV at tt (forced-code sweep), k is
        0.45, so 3 sigma of the latch offset within one LSB needs sigma at most 3.3 mV.
-     - latch ``--samples 40`` at tt: sigma 5.6 mV, under the 8 mV row but over the 3.3 mV
-       budget. cal at ff_cold with the two worst latch seeds has not been run.
+     - latch ``--samples 40`` at tt (CI run): sigma 5.7 mV, under the 8 mV row but over the 3.3 mV
+       budget (``doc/notes/latch_pair_k.rst``). cal at ff_cold with the two worst latch seeds
+       has not been run.
    * - R6
      - Kickback onto SNS alone gives a systematic offset.
      - medium
@@ -110,7 +112,8 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
    * - S2
      - Shutdown with EN falling while the carrier runs can push the drain above 1.98 V.
      - high
-     - See the stop bench.
+     - VD brought to 0.2 V or below before EN falls (datasheet). Note
+       ``doc/notes/shutdown_ring.rst``.
      - EN falling at full VD reaches 2.36 V at ff_cold (stop bench ``vpk_en_first_v``). The
        datasheet now brings VD to 0.2 V or below before EN falls, and the stop bench's
        ``vpk_shutdown_v`` (EN falling at four carrier phases in that order) is at most 1.18 V,
@@ -118,7 +121,7 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
    * - S3
      - The latch offset budget is broken at 8 mV, and calibration runs only with a nominal latch.
      - high
-     - Latch sigma target 3.3 mV (k times one LSB over 3). The comparator reaches 5.6 mV.
+     - Latch sigma target 3.3 mV (k times one LSB over 3). The comparator reaches 5.7 mV.
      - Pending: cal and gap with the latch input pair skewed to +3 and -3 sigma.
    * - N1
      - The gate's rise kicks the drain up through Cgd, so the drain at the switch threshold never

@@ -3,7 +3,8 @@ mult does not multiply a kit transistor
 
 Symptom
    A switch written as one 5 um finger with ``mult=150`` for each row drew the current of a single
-   finger.
+   finger (scratch plain-ngspice DC run of pa_sw, schematic), while ``m=10`` gave ten times the
+   current. The planted fault fails func_tt in every CI run.
 
 Cause
    The kit's MOS subcircuits use ``mult`` only to scale their mismatch. The device card inside has

@@ -2,7 +2,10 @@ StrongARM with a regular PMOS input pair did not resolve
 ========================================================
 
 Symptom
-   A PMOS-input StrongARM with pfet_01v8 devices in every position did not regenerate at tt.
+   A PMOS-input StrongARM with pfet_01v8 devices in every position did not regenerate at tt
+   (scratch plain-ngspice runs of the latch alone, schematic). Two later variants with a
+   low-threshold input pair and cross-coupled PMOS resolved at tt or ff_cold but gave no
+   decision at ss_cold (same kind of runs).
 
 Cause
    The regular pfet_01v8 threshold at the sizes used is about 0.9 to 1.1 V in magnitude. With the
