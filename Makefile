@@ -4,7 +4,7 @@ BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow crossings plots
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow crossings plots layout layout-plots
 
 all: rtl
 
@@ -43,7 +43,7 @@ sim: rtl
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -63,3 +63,23 @@ crossings: rtl
 # datasheet curve: forced-code sweep at tt
 plots: rtl
 	$(PYTHON) doc/plots/code_sweep.py doc/plots/code_sweep_tt.png $(BUILD)/plots
+
+# drawn blocks from the kit's device generators, with pa_sw's own extracted netlist
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := pa_sw pa_bank pa_drv_out
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/pa_sw.extracted.spice
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl spice/%.spice
+	mkdir -p $(dir $@)
+	rm -f $@ $(BUILD)/layout/$*.extracted.spice
+	$(MAGIC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -f $@ || { grep -i error $(BUILD)/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+	@grep "Magic DRC errors" $(BUILD)/layout/$*.log
+
+$(BUILD)/layout/pa_sw.extracted.spice: $(BUILD)/layout/pa_sw.gds
+	@test -f $@ || { echo "layout/pa_sw.tcl wrote no $@"; exit 1; }
+
+# pictures of the drawn blocks
+layout-plots: layout
+	$(PYTHON_EXE) doc/plots/layout_plot.py $(DRAWN:%=$(BUILD)/layout/%.gds)

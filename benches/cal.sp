@@ -1,17 +1,17 @@
 cal: whole circuit from power-up, calibrated by the SAR in d_cosim
 .include $ROOT/benches/stage.inc
 .include $ROOT/spice/pa_ctrl.spice
-.param t_en=5n t_rst=10n t_start=15n t_stop=290n
+.param t_en=5n t_rst=10n t_start=15n t_stop=350n
 
 * control levels from the SoC
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+100p} {vdd})
 vovr ovr_src 0 0
 
-xctrl clk_cal dec rst_src start_src ovr_src ovr_src ovr_src ovr_src ovr_src b0 b1 b2 b3 lat_en done vdd 0 pa_ctrl
-xcore rf_in en b0 b1 b2 b3 lat_en dec clk_cal drain vd vdd 0 pa_core
+xctrl clk_cal dec rst_src start_src ovr_src ovr_src ovr_src ovr_src ovr_src ovr_src ovr_src b0 b1 b2 b3 t0 t1 lat_en done vdd 0 pa_ctrl
+xcore rf_in en b0 b1 b2 b3 t0 t1 lat_en dec clk_cal drain node_a out vd vdd 0 pa_core
 
-.save v(out) v(drain) v(vdd) i(vdrain) i(vdd) v(b0) v(b1) v(b2) v(b3) v(done)
+.save v(out) v(drain) v(vdd) i(vdrain) i(vdd) v(b0) v(b1) v(b2) v(b3) v(t0) v(t1) v(done)
 .tran 2p {t_stop} 0 2p
 
 .control
@@ -23,6 +23,6 @@ let done_ns = 1e9 * t_done
 print done_ns
 let idrain = -i(vdrain)
 let isupply = -i(vdd)
-wrdata cal.dat v(out) idrain isupply v(b0) v(b1) v(b2) v(b3)
+wrdata cal.dat v(out) idrain isupply v(b0) v(b1) v(b2) v(b3) v(t0) v(t1)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""gap bench: calibrate from power-up, then force the codes two either side and compare drain efficiency."""
+"""gap bench: calibrate from power-up, then force the codes two either side at the trim found and compare drain efficiency."""
 
 import concurrent.futures
 import os
@@ -33,17 +33,19 @@ def main():
     drain_supply, supply = float(os.environ["SIGNOFF_VDRAIN"]), float(os.environ["SIGNOFF_VDD"])
 
     calibration = run("cal", folder, "cal", {})
-    time, columns = measure.read_columns(calibration, ["out", "idrain", "isupply", "b0", "b1", "b2", "b3"])
+    time, columns = measure.read_columns(calibration, ["out", "idrain", "isupply", "b0", "b1", "b2", "b3", "t0", "t1"])
     code = measure.code_of([columns[f"b{bit}"][-1] for bit in range(4)], supply)
+    trim = measure.code_of([columns["t0"][-1], columns["t1"][-1]], supply)
 
     codes = [value for value in range(code - 2, code + 3) if 0 <= value <= 15]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        data = dict(zip(codes, pool.map(lambda value: run("pa", folder, f"pa_code{value}", {"code": value}), codes)))
+        data = dict(zip(codes, pool.map(lambda value: run("pa", folder, f"pa_code{value}", {"code": value, "trim": trim}), codes)))
     efficiencies = {value: efficiency(path, drain_supply) for value, path in data.items()}
 
     for value in codes:
         print(f"de_code{value}_pct = {efficiencies[value]:.4g}")
     print(f"code = {code}")
+    print(f"trim = {trim}")
     print(f"de_gap_pts = {best_gap(efficiencies, code):.4g}")
 
 

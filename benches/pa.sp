@@ -1,8 +1,8 @@
 pa: whole core at a forced code, 40 ns
 .include $ROOT/benches/stage.inc
-.param code=8 t_en=3n
+.param code=8 trim=1 t_en=3n
 
-* forced code through kit buffers
+* forced code and trim through kit buffers
 vb0 b0_src 0 {vdd*(code-2*floor(code/2))}
 vb1 b1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -11,10 +11,14 @@ xbb0 b0_src 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 xbb1 b1_src 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbb2 b2_src 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbb3 b3_src 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+vt0 t0_src 0 {vdd*(trim-2*floor(trim/2))}
+vt1 t1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+xbt0 t0_src 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xbt1 t1_src 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
 vlat lat_src 0 0
 xblat lat_src 0 0 vdd vdd lat_en sky130_fd_sc_hd__buf_2
 
-xcore rf_in en b0 b1 b2 b3 lat_en dec clk_cal drain vd vdd 0 pa_core
+xcore rf_in en b0 b1 b2 b3 t0 t1 lat_en dec clk_cal drain node_a out vd vdd 0 pa_core
 
 * next stages of the core's logic outputs
 xldec dec 0 0 vdd vdd dec_load sky130_fd_sc_hd__buf_2

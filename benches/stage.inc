@@ -20,5 +20,5 @@ rrf rf_src rf_in 50
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
-xout drain vd out 0 pa_out
+xout drain vd node_a out 0 pa_out
 rload out 0 50

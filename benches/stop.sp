@@ -38,7 +38,7 @@ ven en_src 0 pwl(0 0 {t_on1} 0 {t_on1+50p} {vdd} {t_off1} {vdd} {t_off1+50p} {vd
 + {t_on3} {vdd*en_hold} {t_on3+50p} {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
-* code 8 through kit buffers
+* code 8 and trim 1 through kit buffers
 vb0 b0_src 0 {vdd*(code-2*floor(code/2))}
 vb1 b1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -47,14 +47,18 @@ xbb0 b0_src 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 xbb1 b1_src 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbb2 b2_src 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbb3 b3_src 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+vt0 t0_src 0 {vdd*(trim-2*floor(trim/2))}
+vt1 t1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+xbt0 t0_src 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xbt1 t1_src 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
 vlat lat_src 0 0
 xblat lat_src 0 0 vdd vdd lat_en sky130_fd_sc_hd__buf_2
 
-xcore rf_in en b0 b1 b2 b3 lat_en dec clk_cal drain vd vdd 0 pa_core
+xcore rf_in en b0 b1 b2 b3 t0 t1 lat_en dec clk_cal drain node_a out vd vdd 0 pa_core
 xldec dec 0 0 vdd vdd dec_load sky130_fd_sc_hd__buf_2
 xlclk clk_cal 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_1
 
-xout drain vd out 0 pa_out
+xout drain vd node_a out 0 pa_out
 rload out 0 50
 
 .save v(drain) i(vdrain)

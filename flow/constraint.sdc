@@ -8,15 +8,25 @@ set_clock_uncertainty -setup 0.1 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ports
-set inputs [all_inputs -no_clocks]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 $outputs
 
-# dec, start and the override come from logic on the same divided clock
-set_input_delay -max [expr {$period * $io_share}] -clock clk $inputs
-set_input_delay -min [expr {$period * 0.1}] -clock clk $inputs
+# dec
+# the latch arms its hold on the rising edge, decides within about 1 ns and keeps dec
+# until its next decision, and pa_cal takes dec on the falling edge. the 1.5 ns budget
+# also covers the wait for the next turn-on after the edge (one carrier period, 0.41 ns).
+set_input_delay -max 1.5 -clock clk [get_ports dec]
+set_input_delay -min 0 -clock clk [get_ports dec]
+
+# rst_n and start enter through their own synchronisers
+set_false_path -from [get_ports {rst_n start}]
+
+# overrides are static while they are in use
+set_false_path -from [get_ports {ovr_en ovr_code[*] ovr_trim[*]}]
+
+# outputs, with a share of the period for the buffers and wires beyond them
 set_output_delay -max [expr {$period * $io_share}] -clock clk $outputs
 set_output_delay -min 0 -clock clk $outputs
 

@@ -91,7 +91,7 @@ def code_of(levels, supply):
 
 
 def main(argv):
-    """post step of a bench: the wrdata file holds v(out), i(vd), i(vdd), and with --bits also B0..B3."""
+    """post step of a bench: the wrdata file holds v(out), i(vd), i(vdd), with --bits also B0..B3, then with --trim T0 T1."""
     parser = argparse.ArgumentParser(prog="measure")
     parser.add_argument("file")
     parser.add_argument("--frequency", type=float, default=2.44e9)
@@ -99,11 +99,13 @@ def main(argv):
     parser.add_argument("--drain-supply", type=float, required=True)
     parser.add_argument("--supply", type=float, required=True)
     parser.add_argument("--bits", action="store_true")
+    parser.add_argument("--trim", action="store_true")
     try:
         arguments = parser.parse_args(argv)
     except SystemExit:
         return 2
     names = ["out", "idrain", "isupply"] + (["b0", "b1", "b2", "b3"] if arguments.bits else [])
+    names += ["t0", "t1"] if arguments.trim else []
     try:
         time, columns = read_columns(arguments.file, names)
         figures = stage_figures(time, columns["out"], columns["idrain"], arguments.frequency, arguments.periods, arguments.drain_supply)
@@ -112,6 +114,8 @@ def main(argv):
         if arguments.bits:
             code = code_of([columns[f"b{bit}"][-1] for bit in range(4)], arguments.supply)
             figures["code"], figures["code_margin"] = code, min(code, 15 - code)
+        if arguments.trim:
+            figures["trim"] = code_of([columns["t0"][-1], columns["t1"][-1]], arguments.supply)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

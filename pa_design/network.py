@@ -55,6 +55,12 @@ class Result:
     time: np.ndarray
     drain: np.ndarray
     output: np.ndarray
+    losses: dict
+    off: np.ndarray
+
+    def shares(self):
+        """Each element's dissipation, and the load's power, as a share of the supply power."""
+        return {name: power / self.pdc for name, power in self.losses.items()}
 
     @property
     def pout_dbm(self):
@@ -92,6 +98,10 @@ def _matrix(circuit, conductance, injection=0.0):
     a[il1] = v_l1 / circuit.choke
     i_choke = v_l1 / rp
     i_choke[il1] += 1
+    unit = np.eye(STATES)
+    losses = [("switch", conductance, drain), ("choke", rdc, i_choke), ("choke", 1 / rp, v_l1)]
+    if circuit.shunt_esr > 0:
+        losses.append(("C1", 1 / circuit.shunt_esr, drain - unit[vc1]))
     if not circuit.shunt_esr > 0:
         a[vc1] = i_choke / circuit.shunt
         a[vc1, il2] -= 1 / circuit.shunt
@@ -99,15 +109,22 @@ def _matrix(circuit, conductance, injection=0.0):
         a[vc1, one] += injection / circuit.shunt
 
     if m is None:
-        return (*_resistive(circuit, a, drain, i_choke, r2), drain)
+        a, v_out, i_choke = _resistive(circuit, a, drain, i_choke, r2)
+        losses += [("L2", r2, unit[il2]), ("load", circuit.resistive_load, unit[il2])]
+        return a, v_out, i_choke, drain, losses
     rl, ra, rb = m.load, circuit.esr(m.la), circuit.esr(m.lb)
+    trapped = circuit.trap and m.lt > 0
 
-    # output node b and node a
-    v_b = np.zeros(STATES)
-    v_b[il2], v_b[ila], v_b[ilb] = rl, -rl, -rl
-    if circuit.trap and m.lt > 0:
-        v_b[ilt] = -rl
-    v_a = v_b.copy()
+    # Cm's current, output node b and node a
+    i_cm = np.zeros(STATES)
+    i_cm[il2], i_cm[ila] = 1, -1
+    if trapped and m.trap_node == "a":
+        i_cm[ilt] = -1
+    v_b = rl * i_cm
+    v_b[ilb] -= rl
+    if trapped and m.trap_node == "b":
+        v_b[ilt] -= rl
+    v_a = v_b + m.cm_esr * i_cm
     v_a[vcm] += 1
 
     a[il2] = (drain - v_a) / circuit.tank_l
@@ -116,18 +133,22 @@ def _matrix(circuit, conductance, injection=0.0):
     a[vc2, il2] = 1 / circuit.tank_c
     a[ila] = v_a / m.la
     a[ila, ila] -= ra / m.la
-    a[vcm, il2], a[vcm, ila] = 1 / m.cm, -1 / m.cm
+    a[vcm] = i_cm / m.cm
     a[ilb] = v_b / m.lb
     a[ilb, ilb] -= rb / m.lb
-    if circuit.trap and m.lt > 0:
-        a[ilt] = v_b / m.lt
+    if trapped:
+        a[ilt] = (v_a if m.trap_node == "a" else v_b) / m.lt
         a[ilt, ilt] -= circuit.esr(m.lt) / m.lt
         a[ilt, vct] -= 1 / m.lt
         a[vct, ilt] = 1 / m.ct
     else:
         # inert trap states decay at once, so the period map stays regular
         a[ilt, ilt] = a[vct, vct] = -omega * 1e3
-    return a, v_b, i_choke, drain
+    losses += [("L2", r2, unit[il2]), ("La", ra, unit[ila]), ("Cm", m.cm_esr, i_cm), ("Lb", rb, unit[ilb]),
+               ("load", 1 / rl, v_b)]
+    if trapped:
+        losses.append(("Lt", circuit.esr(m.lt), unit[ilt]))
+    return a, v_b, i_choke, drain, losses
 
 
 def _resistive(circuit, a, drain, i_choke, r2):
@@ -158,8 +179,8 @@ def solve(circuit, points=400):
         raise SizingError(f"on-fraction must lie between 0 and 1, got {circuit.on_fraction}")
     _check(circuit)
     period = 1 / circuit.frequency
-    a_on, v_b, i_on, drain_on = _matrix(circuit, 1 / circuit.ron)
-    a_off, _, i_off, drain_off = _matrix(circuit, 1 / circuit.roff)
+    a_on, v_b, i_on, drain_on, loss_on = _matrix(circuit, 1 / circuit.ron)
+    a_off, _, i_off, drain_off, loss_off = _matrix(circuit, 1 / circuit.roff)
     n_on = max(2, round(points * circuit.on_fraction))
     n_off = max(2, points - n_on)
     t_on, t_off = circuit.on_fraction * period, (1 - circuit.on_fraction) * period
@@ -169,7 +190,8 @@ def solve(circuit, points=400):
     # each instant reads the drain as the step that leaves it sees it, the last as the first
     supply = [i_on] * n_on + [i_off] * n_off + [i_on]
     drain = [drain_on] * n_on + [drain_off] * n_off + [drain_on]
-    return _steady(circuit, steps, times, v_b, supply, drain)
+    losses = [loss_on] * n_on + [loss_off] * n_off + [loss_on]
+    return _steady(circuit, steps, times, v_b, supply, drain, losses, n_on)
 
 
 def _sampled(circuit):
@@ -179,13 +201,17 @@ def _sampled(circuit):
         raise SizingError("the switch needs at least 4 conductance samples and as many injection samples")
     _check(circuit)
     step = 1 / circuit.frequency / count
-    steps, supply, drain = [], [], []
+    steps, supply, drain, losses = [], [], [], []
     for conductance, current in zip(circuit.conductance, injection):
-        a, v_b, i_choke, v_drain = _matrix(circuit, conductance + 1 / circuit.roff, current)
+        a, v_b, i_choke, v_drain, loss = _matrix(circuit, conductance + 1 / circuit.roff, current)
+        losses.append(loss)
         steps.append(expm(a * step))
         supply.append(i_choke)
         drain.append(v_drain)
-    return _steady(circuit, steps, step * np.arange(count + 1), v_b, supply + supply[:1], drain + drain[:1])
+    # the off interval is where the switch conducts less than a tenth of its peak
+    on = np.asarray(circuit.conductance) > 0.1 * max(circuit.conductance)
+    return _steady(circuit, steps, step * np.arange(count + 1), v_b, supply + supply[:1], drain + drain[:1],
+                   losses + losses[:1], None if on.all() else on)
 
 
 def _check(circuit):
@@ -194,8 +220,11 @@ def _check(circuit):
             raise SizingError(f"{name} must be positive")
 
 
-def _steady(circuit, steps, times, v_b, supply, drain):
-    """Periodic solution of the chain of steps; supply and drain hold one row for each instant."""
+def _steady(circuit, steps, times, v_b, supply, drain, losses, on):
+    """Periodic solution of the chain of steps; supply, drain and losses hold one row for each instant.
+
+    `on` is the number of leading steps in which the switch conducts, or a flag for each step.
+    """
     period = 1 / circuit.frequency
     period_map = np.eye(STATES)
     for step in steps:
@@ -220,8 +249,20 @@ def _steady(circuit, steps, times, v_b, supply, drain):
     pout = abs(fundamental) ** 2 / (2 * load)
     current = np.trapezoid(supply, times) / period
     pdc = circuit.drain_supply * current
+    dissipated = {}
+    for index, (name, weight, _) in enumerate(losses[0]):
+        vector = np.array([row[index][2] for row in losses])
+        value = np.einsum("ij,ij->i", states, vector) ** 2 * np.array([row[index][1] for row in losses])
+        dissipated[name] = dissipated.get(name, 0.0) + np.trapezoid(value, times) / period
+    if on is None:
+        off = np.zeros(len(times), dtype=bool)
+    elif isinstance(on, (int, np.integer)):
+        off = np.arange(len(times)) >= on
+    else:
+        # an instant is off when the step that leaves it is off
+        off = ~np.append(on, on[0])
     return Result(pout, pdc, pout / pdc, 20 * math.log10(max(abs(second), 1e-30) / abs(fundamental)),
-                  drain[0], drain.max(), current, times, drain, output)
+                  drain[0], drain.max(), current, times, drain, output, dissipated, off)
 
 
 def gated_switch(gate, period, bias, conductance, transcapacitance):
@@ -272,6 +313,10 @@ def zvs_shunt(circuit, low=0.3e-12, high=15e-12, steps=80):
 
 
 def single_hump(result):
-    """True when the off-state drain rises once and falls once, as in class E; a ringing drain is another mode."""
-    slope = np.sign(np.diff(result.drain))
+    """True when the off-state drain rises once and falls once, as in class E; a ringing drain is another mode.
+
+    Only the off interval counts, because the on-state I*Ron swing is no hump of the resonance.
+    """
+    drain = result.drain[result.off]
+    slope = np.sign(np.diff(drain))
     return np.count_nonzero(np.diff(slope[slope != 0]) < 0) <= 1

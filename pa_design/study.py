@@ -1,123 +1,272 @@
-"""Sizing study: every candidate point at the corners that bound ZVS, output power and supply power."""
+"""Sizing study: every candidate point at every case, calibrated by the calibration's own trim and C1 rule."""
 
+import concurrent.futures
 import itertools
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
 
 from .classe import SizingError
-from .design import Point
-from .network import solve, zvs_shunt
+from .design import MIM_SCALES, SWITCH_CORNERS, Bank, Point
+from .network import single_hump, solve, zvs_shunt
 
-# corner -> drain supply, MIM scale, on-fractions, Ron scale
-CORNERS = {
-    "tt": (0.5, 1.0, (0.5,), 1.0),
-    "ss_hot": (0.475, 1.115, (0.47, 0.53), 1.41),
-    "ff_cold": (0.525, 0.885, (0.47, 0.53), 0.65),
-}
+FRACTION_SPREAD = (-0.03, 0.0, 0.03)
 LOGIC_MW = 3.0
+CENTRE = 8.5          # bank code of the typical ZVS capacitance at the trim's reset code
+RESET_CODE = 8
+CODES = 16
+
+# pass marks of a point
+POUT_MIN = 8.5
+DE_MIN = 0.30
+VPK_MAX = 1.9
+H2_MAX = -33.0
+PTOT_MAX = 65.0
+
+
+def cases():
+    """Every switch corner crossed with every MIM scale and on-fraction offset."""
+    return list(itertools.product(SWITCH_CORNERS, MIM_SCALES, FRACTION_SPREAD))
+
+
+@dataclass
+class Case:
+    corner: str
+    mim: float
+    fraction: float
+    trim: int = -1
+    code: int = -1
+    forced_zvs: int = -1
+    rising: bool = False
+    pout: float = math.nan
+    efficiency: float = math.nan
+    h2: float = math.nan
+    vpk: float = math.nan
+    hump: bool = False
+    shares: dict = field(default_factory=dict)
+
+    @property
+    def key(self):
+        return f"{self.corner}/{self.mim:g}/{self.fraction:.2f}"
+
+
+class Stage:
+    """One case of a point: its turn-on voltage and peak at any code and trim, each solved once."""
+
+    def __init__(self, point, bank, corner, mim, fraction):
+        self.point, self.bank, self.corner, self.mim, self.fraction = point, bank, corner, mim, fraction
+        self.supply, self.ron_scale, _ = SWITCH_CORNERS[corner]
+        self.circuits = {trim: point.circuit(self.supply, mim, fraction, self.ron_scale, trim=trim)
+                         for trim in range(2**point.trim_bits)}
+        self.solved = {}
+
+    def circuit(self, code, trim):
+        return replace(self.circuits[trim], shunt=self.bank.shunt(code, self.corner, self.point.width_mm, self.mim))
+
+    def state(self, code, trim):
+        if (code, trim) not in self.solved:
+            self.solved[code, trim] = solve(self.circuit(code, trim), points=200)
+        return self.solved[code, trim]
+
+    def drain_positive(self, code, trim):
+        return self.state(code, trim).v_turn_on > 0
+
+
+def sar(bits, positive):
+    """SAR from the MSB: each bit is kept unless the trial reads the drain positive at turn-on."""
+    value, trials = 0, []
+    for bit in reversed(range(bits)):
+        value |= 1 << bit
+        trials.append(value)
+        if positive(value):
+            value &= ~(1 << bit)
+    return value, trials
+
+
+def calibrate(stage, probe):
+    """The trim pass at the probe code (the trim is the inverse of its SAR register), then the C1 pass."""
+    bits = stage.point.trim_bits
+    top = 2**bits - 1
+    register, trim_trials = sar(bits, lambda value: stage.drain_positive(probe, top - value))
+    trim = top - register
+    code, code_trials = sar(4, lambda value: stage.drain_positive(value, trim))
+    visited = [(RESET_CODE, stage.point.reset_trim)] + [(probe, top - value) for value in trim_trials]
+    visited += [(value, trim) for value in code_trials] + [(code, trim)]
+    return trim, code, max(stage.state(*state).v_peak for state in visited)
+
+
+def evaluate_case(point, bank, probe, corner, mim, offset):
+    fraction = point.on_fraction + offset
+    stage = Stage(point, bank, corner, mim, fraction)
+    case = Case(corner, mim, fraction)
+    case.trim, case.code, case.vpk = calibrate(stage, probe)
+    turn_on = [stage.state(code, case.trim).v_turn_on for code in range(CODES)]
+    negative = [code for code in range(CODES) if turn_on[code] < 0]
+    case.forced_zvs = max(negative) if negative else -1
+    case.rising = all(later > earlier for earlier, later in zip(turn_on, turn_on[1:]))
+    final = solve(stage.circuit(case.code, case.trim))
+    case.pout, case.efficiency, case.h2 = final.pout_dbm, final.efficiency, final.h2_dbc
+    case.hump = single_hump(final)
+    case.shares = final.shares()
+    case.shares["pdc_mw"] = final.pdc * 1e3
+    return case
 
 
 @dataclass
 class Outcome:
     point: Point
-    shunt: dict
-    pout: dict
-    efficiency: dict
-    vpeak: dict
-    h2_dbc: float
-    h2_no_trap: float
-    ptot_mw: float
-    failures: list
+    probe: int
+    bank: Bank | None
+    cases: list
+    h2_q12: float = math.nan
+    ptot_mw: float = math.nan
+    failures: list = field(default_factory=list)
+
+    def worst(self, name):
+        values = [getattr(case, name) for case in self.cases]
+        return min(values) if values else math.nan
 
 
-def evaluate(point):
-    shunt, pout, efficiency, vpeak, failures = {}, {}, {}, {}, []
-    h2 = h2_bare = math.nan
-    for corner, (supply, mim, fractions, ron) in CORNERS.items():
-        for fraction in fractions:
-            key = f"{corner}/{fraction:.2f}"
-            circuit = point.circuit(supply, mim, fraction, ron)
-            c1 = zvs_shunt(circuit)
-            if c1 is None:
-                failures.append(f"no ZVS at {key}")
-                continue
-            result = solve(replace(circuit, shunt=c1))
-            shunt[key], pout[key], efficiency[key], vpeak[key] = c1, result.pout_dbm, result.efficiency, result.v_peak
-            if corner == "tt":
-                h2, pdc = result.h2_dbc, result.pdc
-                # the Pi without the trap, at the same shunt capacitance
-                h2_bare = solve(point.circuit(supply, mim, fraction, ron, shunt=c1, trap=False)).h2_dbc
-    if "tt/0.50" not in pout:
-        return Outcome(point, shunt, pout, efficiency, vpeak, h2, h2_bare, math.nan, failures)
-    ptot = pdc * 1e3 + point.driver_mw() + LOGIC_MW
-    if min(pout.values()) < 8.0:
-        failures.append(f"Pout {min(pout.values()):.2f} dBm")
-    if min(efficiency.values()) < 0.30:
-        failures.append(f"DE {100 * min(efficiency.values()):.1f} %")
-    if ptot > 65:
-        failures.append(f"ptot {ptot:.1f} mW")
-    if max(vpeak.values()) > 1.98:
-        failures.append(f"vpk {max(vpeak.values()):.2f} V")
-    return Outcome(point, shunt, pout, efficiency, vpeak, h2, h2_bare, ptot, failures)
+def centred_bank(point, unit):
+    """Fixed C1 that puts the typical ZVS capacitance at CENTRE with the trim at its reset code."""
+    supply, ron_scale, _ = SWITCH_CORNERS["tt"]
+    shunt = zvs_shunt(point.circuit(supply, 1.0, point.on_fraction, ron_scale, trim=point.reset_trim))
+    if shunt is None:
+        raise SizingError("no ZVS at typical with the trim at its reset code")
+    bank = Bank(0.0, unit)
+    fixed = bank.fixed_for(shunt, CENTRE, "tt", point.width_mm)
+    if fixed <= 0:
+        raise SizingError(f"the switch and bank alone exceed the typical ZVS capacitance ({shunt * 1e12:.2f} pF)")
+    return Bank(fixed, unit)
+
+
+def evaluate(point, probe=3, unit=0.12e-12):
+    try:
+        bank = centred_bank(point, unit)
+    except SizingError as error:
+        return Outcome(point, probe, None, [], failures=[str(error)])
+    outcome = Outcome(point, probe, bank, [evaluate_case(point, bank, probe, *case) for case in cases()])
+    typical = next(case for case in outcome.cases if case.key == f"tt/1/{point.on_fraction:.2f}")
+    outcome.ptot_mw = typical.shares["pdc_mw"] + point.driver_mw() + LOGIC_MW
+
+    # H2 again with the inductors' Q at 12 at 2f0, that is twice their f0 ESR
+    stage = Stage(replace(point), bank, "tt", 1.0, point.on_fraction)
+    lossy = replace(stage.circuit(typical.code, typical.trim), q_inductor=6.0)
+    outcome.h2_q12 = solve(lossy).h2_dbc
+
+    failures = outcome.failures
+    outside = [case.key for case in outcome.cases if not 1 <= case.code <= 14]
+    if outside:
+        failures.append(f"code outside 1..14 at {len(outside)} cases")
+    far = [case.key for case in outcome.cases if case.forced_zvs < 0 or abs(case.code - case.forced_zvs) > 1]
+    if far:
+        failures.append(f"code off the ZVS code at {len(far)} cases")
+    falling = [case.key for case in outcome.cases if not case.rising]
+    if falling:
+        failures.append(f"turn-on voltage not rising with code at {len(falling)} cases")
+    humps = [case.key for case in outcome.cases if not case.hump]
+    if humps:
+        failures.append(f"more than one off-state hump at {len(humps)} cases")
+    if outcome.worst("pout") < POUT_MIN:
+        failures.append(f"Pout {outcome.worst('pout'):.2f} dBm")
+    if outcome.worst("efficiency") < DE_MIN:
+        failures.append(f"DE {100 * outcome.worst('efficiency'):.1f} %")
+    vpk = max(case.vpk for case in outcome.cases)
+    if vpk > VPK_MAX:
+        failures.append(f"vpk {vpk:.2f} V")
+    if typical.h2 > H2_MAX:
+        failures.append(f"H2 {typical.h2:.1f} dBc")
+    if outcome.ptot_mw > PTOT_MAX:
+        failures.append(f"ptot {outcome.ptot_mw:.1f} mW")
+    return outcome
 
 
 GRID = {
-    "resistance": (2.5, 3.0, 3.5, 4.0),
-    "quality": (2.5, 3.0),
-    "excess": (1.6, 1.8, 2.0, 2.2, 2.4),
+    "resistance": (3.5, 4.0, 4.5),
+    "quality": (2.5,),
+    "excess": (1.8, 2.0),
     "pi_margin": (1.05,),
-    "trap": (0.3e-9, 0.5e-9),
-    "width_mm": (1.5, 1.8),
+    "trap": (0.2e-9,),
+    "width_mm": (1.5,),
+    "trap_node": ("a",),
+    "on_fraction": (0.50, 0.54),
+    "trim_step": (0.08, 0.10, 0.12),
+    "trim_switch": (8.0,),
+    "trim_off": (0.15,),
 }
 
 
 def score(outcome):
-    """Fewest misses first, then ZVS at typical, then the worst corner's Pout."""
-    worst = min(outcome.pout.values()) if outcome.pout else -100.0
-    return (-len(outcome.failures), "tt/0.50" in outcome.pout, worst)
+    """Fewest misses first, then the worst case's Pout."""
+    return (-len(outcome.failures), outcome.worst("pout") if outcome.cases else -100.0)
 
 
-def run(grid=GRID):
-    outcomes = []
-    for values in itertools.product(*grid.values()):
-        point = Point(**dict(zip(grid, values)))
-        try:
-            outcomes.append(evaluate(point))
-        except SizingError as error:
-            outcomes.append(Outcome(point, {}, {}, {}, {}, math.nan, math.nan, math.nan, [str(error)]))
+def run(grid=GRID, workers=2):
+    points = [Point(**dict(zip(grid, values))) for values in itertools.product(*grid.values())]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        outcomes = list(pool.map(evaluate, points))
     return sorted(outcomes, key=score, reverse=True)
 
 
+def _row(outcome):
+    p = outcome.point
+    if not outcome.cases:
+        return (f"| {p.resistance:g} | {p.excess:g} | {p.on_fraction:g} | {p.trim_step:g} | - | - | - | - | - | - | - | "
+                f"{'; '.join(outcome.failures)} |")
+    codes = [case.code for case in outcome.cases]
+    trims = sorted({case.trim for case in outcome.cases})
+    typical = next(case for case in outcome.cases if case.key == f"tt/1/{p.on_fraction:.2f}")
+    return ("| " + " | ".join([
+        f"{p.resistance:g}", f"{p.excess:g}", f"{p.on_fraction:g}", f"{p.trim_step:g}",
+        f"{outcome.bank.fixed * 1e12:.2f}", f"{min(codes)}-{max(codes)}", ",".join(map(str, trims)),
+        f"{typical.pout:.2f}", f"{outcome.worst('pout'):.2f}", f"{100 * outcome.worst('efficiency'):.1f}",
+        f"{max(case.vpk for case in outcome.cases):.2f}", "; ".join(outcome.failures) or "none"]) + " |")
+
+
 def table(outcomes, rows=12):
-    head = ("| R ohm | QL | X/R | Pi Q / Q_L | Lt nH | W mm | C1 tt pF | C1 range pF | Pout tt dBm | Pout worst dBm | "
-            "DE worst % | H2 tt dBc | H2 no trap dBc | ptot tt mW | vpk V | misses |")
-    lines = [head, "|" + "---|" * head.count("|")[:-1] if False else "|" + "---|" * (head.count("|") - 1)]
-    for outcome in outcomes[:rows]:
-        p = outcome.point
-        shunts = [value * 1e12 for value in outcome.shunt.values()]
-        lines.append("| " + " | ".join([
-            f"{p.resistance:g}", f"{p.quality:g}", f"{p.excess:g}", f"{p.pi_margin:g}", f"{p.trap * 1e9:g}", f"{p.width_mm:g}",
-            f"{outcome.shunt.get('tt/0.50', math.nan) * 1e12:.2f}",
-            f"{min(shunts):.2f}-{max(shunts):.2f}" if shunts else "-",
-            f"{outcome.pout.get('tt/0.50', math.nan):.2f}",
-            f"{min(outcome.pout.values()):.2f}" if outcome.pout else "-",
-            f"{100 * min(outcome.efficiency.values()):.1f}" if outcome.efficiency else "-",
-            f"{outcome.h2_dbc:.1f}", f"{outcome.h2_no_trap:.1f}", f"{outcome.ptot_mw:.1f}",
-            f"{max(outcome.vpeak.values()):.2f}" if outcome.vpeak else "-",
-            "; ".join(outcome.failures) or "none"]) + " |")
+    head = ("| R ohm | X/R | on-fraction | trim step | C1 fixed pF | codes | trims | Pout tt dBm | Pout worst dBm | "
+            "DE worst % | vpk V | misses |")
+    return "\n".join([head, "|" + "---|" * (head.count("|") - 1)] + [_row(outcome) for outcome in outcomes[:rows]])
+
+
+def cases_table(outcome):
+    head = "| case | trim | code | forced ZVS code | Pout dBm | DE % | H2 dBc | vpk V |"
+    lines = [head, "|" + "---|" * (head.count("|") - 1)]
+    for case in outcome.cases:
+        lines.append(f"| {case.key} | {case.trim} | {case.code} | {case.forced_zvs} | {case.pout:.2f} | "
+                     f"{100 * case.efficiency:.1f} | {case.h2:.1f} | {case.vpk:.2f} |")
+    return "\n".join(lines)
+
+
+def shares_table(outcome):
+    names = ["load", "switch", "choke", "L2", "La", "Cm", "Lb", "Lt"]
+    head = "| corner (MIM 1, nominal on-fraction) | " + " | ".join(names) + " | H2 dBc |"
+    lines = [head, "|" + "---|" * (head.count("|") - 1)]
+    for case in outcome.cases:
+        if case.mim == 1.0 and abs(case.fraction - outcome.point.on_fraction) < 1e-9:
+            shares = " | ".join(f"{100 * case.shares.get(name, 0.0):.1f}" for name in names)
+            lines.append(f"| {case.corner} | {shares} | {case.h2:.1f} |")
     return "\n".join(lines)
 
 
 def main(path=None):
-    from .netlist import POINT
+    from .netlist import POINT, PROBE_CODE, UNIT
 
     outcomes = run()
     passing = sum(not outcome.failures for outcome in outcomes)
-    report = (f"Generated by `make study` (pa_design/study.py); do not edit. Figures are from the model: the\n"
-              f"periodic steady state of the lossy network with an ideal switch (pa_design/network.py).\n\n"
-              f"{len(outcomes)} points, {passing} meet every check. Best 12, fewest misses first:\n\n{table(outcomes)}\n\n"
-              f"Design point in spice/pa_out.spice:\n\n{table([evaluate(POINT)])}\n")
+    design = evaluate(POINT, PROBE_CODE, UNIT)
+    report = (
+        "Generated by `make study` (pa_design/study.py); do not edit. Figures are from the model: the periodic\n"
+        "steady state of the lossy network with an ideal switch (pa_design/network.py), with Ron per switch corner\n"
+        "from the kit. Every point is calibrated at each of its 36 cases (4 switch corners x MIM 0.885, 1 and 1.115 x\n"
+        "on-fraction -0.03, 0 and +0.03) by the calibration's own rule: a trim pass at the probe code, then the C1 SAR.\n\n"
+        f"{len(outcomes)} points, {passing} meet every check. Best 12, fewest misses first:\n\n{table(outcomes)}\n\n"
+        f"## Design point\n\nThe design point in spice/pa_out.spice, probe code {PROBE_CODE}:\n\n{table([design])}\n\n"
+        f"H2 at typical with the inductors at Q 12 at 2f0: {design.h2_q12:.1f} dBc. "
+        f"Total supply power at typical: {design.ptot_mw:.1f} mW.\n\n"
+        f"Share of the drain supply's power (%), by element, at each switch corner:\n\n{shares_table(design)}\n\n"
+        f"Every case of the design point:\n\n{cases_table(design)}\n")
     if path:
         with open(path, "w") as handle:
             handle.write(report)

@@ -1,8 +1,9 @@
 .subckt pa_bank DRAIN B0 B1 B2 B3 VD VDD VSS
 * VDD is the buffers' supply and feeds nothing here
 
-* fixed part of C1, 1.25 pF, puts ZVS at code 8 at tt with the switch's 0.85 pF
-xc1 DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+* fixed part of C1, 0.12 pF, puts ZVS at code 8 at tt with the trim at 1; the drawn switch and
+* array bring about 0.8 pF of drain wiring, which leaves little to add here
+xc1 DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 * bit 0
 xu0 DRAIN B0 VD VSS pa_bank_unit
@@ -35,7 +36,7 @@ xc1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 * 10 fingers of 5 um for Q above 20 at 2.44 GHz at ss, 1.62 V, 85 C
 * drains are the five inner strips, to keep the off-state node capacitance low
 xm1 BOTTOM BIT VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10
-+ ad=7.25 pd=2.9 as=8.7 ps=13.48
++ ad=8.25 pd=3.3 as=9.7 ps=13.88
 
 * 100 kohm holds the floating bottom plate at VD, so the 0 to 1.9 V drain swing
 * keeps it between VSS and 1.98 V; 16 ns settling after a bit is cleared

@@ -1,21 +1,31 @@
-.subckt pa_ctrl CLK_CAL DEC RST_N START OVR_EN OVR0 OVR1 OVR2 OVR3 B0 B1 B2 B3 LAT_EN DONE VDD VSS
+.subckt pa_ctrl CLK_CAL DEC RST_N START OVR_EN OVR0 OVR1 OVR2 OVR3 OVR_T0 OVR_T1 B0 B1 B2 B3 T0 T1 LAT_EN DONE VDD VSS
 
 * input buffers
 xbuf_clk CLK_CAL VSS VSS VDD VDD clk_cell sky130_fd_sc_hd__clkbuf_2
 xbuf_dec DEC VSS VSS VDD VDD dec_cell sky130_fd_sc_hd__buf_2
+xbuf_rst RST_N VSS VSS VDD VDD rst_n_cell sky130_fd_sc_hd__buf_2
+xbuf_start START VSS VSS VDD VDD start_cell sky130_fd_sc_hd__buf_2
+xbuf_ovr_en OVR_EN VSS VSS VDD VDD ovr_en_cell sky130_fd_sc_hd__buf_2
+xbuf_ovr3 OVR3 VSS VSS VDD VDD ovr3_cell sky130_fd_sc_hd__buf_2
+xbuf_ovr2 OVR2 VSS VSS VDD VDD ovr2_cell sky130_fd_sc_hd__buf_2
+xbuf_ovr1 OVR1 VSS VSS VDD VDD ovr1_cell sky130_fd_sc_hd__buf_2
+xbuf_ovr0 OVR0 VSS VSS VDD VDD ovr0_cell sky130_fd_sc_hd__buf_2
+xbuf_ovr_t1 OVR_T1 VSS VSS VDD VDD ovr_t1_cell sky130_fd_sc_hd__buf_2
+xbuf_ovr_t0 OVR_T0 VSS VSS VDD VDD ovr_t0_cell sky130_fd_sc_hd__buf_2
 
 * analog to digital
-acell [clk_cell dec_cell] [clk_d dec_d] pa_ctrl_sense
-apins [RST_N START OVR_EN OVR3 OVR2 OVR1 OVR0] [rst_n_d start_d ovr_en_d ovr3_d ovr2_d ovr1_d ovr0_d] pa_ctrl_sense
+acell [clk_cell rst_n_cell start_cell ovr_en_cell ovr3_cell ovr2_cell ovr1_cell ovr0_cell ovr_t1_cell ovr_t0_cell dec_cell]
++ [clk_d rst_n_d start_d ovr_en_d ovr3_d ovr2_d ovr1_d ovr0_d ovr_t1_d ovr_t0_d dec_d] pa_ctrl_sense
 .model pa_ctrl_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * calibration logic, compiled from rtl/pa_cal.sv by make rtl
 * the first node of each list is the top bit of the wrapper's vector
-acal [clk_d rst_n_d start_d ovr_en_d ovr3_d ovr2_d ovr1_d ovr0_d dec_d] [b3_d b2_d b1_d b0_d lat_en_d done_d] pa_ctrl_logic
+acal [clk_d rst_n_d start_d ovr_en_d ovr3_d ovr2_d ovr1_d ovr0_d ovr_t1_d ovr_t0_d dec_d]
++ [b3_d b2_d b1_d b0_d t1_d t0_d lat_en_d done_d] pa_ctrl_logic
 .model pa_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pa_cal"] delay=100p
 
 * digital to analog
-adrive [b3_d b2_d b1_d b0_d lat_en_d done_d] [b3_a b2_a b1_a b0_a lat_en_a done_a] pa_ctrl_drive
+adrive [b3_d b2_d b1_d b0_d t1_d t0_d lat_en_d done_d] [b3_a b2_a b1_a b0_a t1_a t0_a lat_en_a done_a] pa_ctrl_drive
 .model pa_ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * output buffers
@@ -23,6 +33,8 @@ xbuf_b3 b3_a VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_2
 xbuf_b2 b2_a VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_2
 xbuf_b1 b1_a VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_2
 xbuf_b0 b0_a VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_2
+xbuf_t1 t1_a VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_2
+xbuf_t0 t0_a VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_2
 xbuf_lat lat_en_a VSS VSS VDD VDD LAT_EN sky130_fd_sc_hd__buf_2
 xbuf_done done_a VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 .ends

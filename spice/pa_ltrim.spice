@@ -1,0 +1,31 @@
+.subckt pa_ltrim A B T0 T1 VD VDD VSS
+* A is the Pi's node a, B the 50 ohm node; each section adds 0.47 pF to Cm when its bit is high
+* VD feeds nothing here
+
+* bit 0
+xs0 A B T0 bias VSS pa_ltrim_section
+
+* bit 1
+xs1 A B T1 bias VSS pa_ltrim_section
+xs2 A B T1 bias VSS pa_ltrim_section
+
+* mid-rail bias of the off sections' floating plates, 20 kohm each side
+xrb1 VDD bias VSS sky130_fd_pr__res_high_po_0p35 l=20
+xrb2 bias VSS VSS sky130_fd_pr__res_high_po_0p35 l=20
+xcb bias VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends
+
+.subckt pa_ltrim_section A B GATE BIAS VSS
+* the switch sits on node a, which swings only about +-0.3 V, so it is never the side that sees
+* the 50 ohm node's +-1.1 V; off, the floating plate swings about +-0.9 V around mid-rail and
+* stays above VSS, so the off switch neither conducts nor forward-biases its drain
+xc1 B PLATE sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+
+* 18 fingers of 5 um, about 8 ohm on with VGS near VDD; its 80 fF at PLATE leaves an off
+* section at 0.15 of an on one
+xm1 PLATE GATE A VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18
++ ad=13.05 pd=5.22 as=14.5 ps=15.8
+
+* 200 kohm to the bias, which the on switch overrides
+xr1 PLATE BIAS VSS sky130_fd_pr__res_high_po_0p35 l=200
+.ends
