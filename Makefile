@@ -8,6 +8,13 @@ export OPENBLAS_NUM_THREADS := 1
 
 all: rtl
 
+# python environment of the benches' post steps and the model
+VENV := .venv/installed
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
 # calibration logic for d_cosim
 rtl: $(BUILD)/cosim/pa_cal
 
@@ -25,25 +32,25 @@ $(BUILD)/logic/%: rtl/%.sv rtl/pa_cal.sv
 	$(IVERILOG) -g2012 -s $* -o $@ $^
 
 # output network from the sizing
-netlist:
+netlist: $(VENV)
 	PYTHONPATH=. $(PYTHON) -m pa_design.netlist spice/pa_out.spice
 
-netlist-check:
+netlist-check: $(VENV)
 	mkdir -p $(BUILD)
 	PYTHONPATH=. $(PYTHON) -m pa_design.netlist $(BUILD)/pa_out.spice
 	cmp spice/pa_out.spice $(BUILD)/pa_out.spice || { echo "spice/pa_out.spice is stale: run make netlist"; exit 1; }
 
-study:
+study: $(VENV)
 	PYTHONPATH=. $(PYTHON) -m pa_design.study doc/sizing_study.md
 
 # main job: calibration from power-up at typical
-sim: rtl
+sim: rtl layout $(VENV)
 	signoff sim signoff/classe_pa.toml cal --corner tt
 
-pytest:
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q
 
-signoff: rtl layout
+signoff: rtl layout $(VENV)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -68,7 +75,9 @@ plots: rtl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := pa_sw pa_bank pa_drv_out
 
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/pa_sw.extracted.spice
+# the switch and the last driver stage are simulated from the project's own extraction, with
+# their fingers summed (and the switch's strap estimate); the bank from signoff's
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/pa_sw.extracted.spice $(BUILD)/layout/pa_drv_out.extracted.spice
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl spice/%.spice
 	mkdir -p $(dir $@)
@@ -77,8 +86,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl spice/%.spice
 	@test -f $@ || { grep -i error $(BUILD)/layout/$*.log; echo "$< wrote no $@"; exit 1; }
 	@grep "Magic DRC errors" $(BUILD)/layout/$*.log
 
-$(BUILD)/layout/pa_sw.extracted.spice: $(BUILD)/layout/pa_sw.gds
-	@test -f $@ || { echo "layout/pa_sw.tcl wrote no $@"; exit 1; }
+$(BUILD)/layout/%.extracted.spice: $(BUILD)/layout/%.gds
+	@test -f $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 # pictures of the drawn blocks
 layout-plots: layout

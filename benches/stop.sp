@@ -1,7 +1,7 @@
 stop: carrier stop and restart behind EN and VD, and shutdown at several carrier phases
 .include $ROOT/spice/pa_core.spice
 .include $ROOT/spice/pa_out.spice
-.param f0=2.44g per={1/f0} code=8
+.param trim=1 f0=2.44g per={1/f0} code=8
 
 * VD falls to 0.38 of its level (0.2 V at ff_cold) over 10 ns, EN falls 2 ns later and 1 ns
 * before each carrier stop;

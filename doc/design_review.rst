@@ -76,9 +76,11 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - Trial and override codes push the peak drain above 1.98 V.
      - high
      - vpk is the maximum over the whole run (project row ``vpk``).
-     - cal vpk_v: 1.795 V (tt), 1.861 V (ss_hot), 1.937 V (ss_cold), 1.940 V (ff_cold). The
-       forced code 0 at tt reads 2.10 V and code 2 2.03 V, so the safe override range is codes 3
-       to 15 at tt. pa at override codes 0 and 15 at ff_cold: 1.86 V and 1.69 V.
+     - cal vpk_v in the CI run of the first network: 1.80 V (tt), 1.55 (ss_hot), 1.60
+       (ss_cold), 1.94 (ff_cold). In the run of commit 85e0fe9 (second network, drawn blocks):
+       2.22 V (tt), 1.80 (ss_hot), 1.93 (ss_cold), 2.48 (ff_cold), with every run ending at
+       code 0 (T4). The override ranges of the first network (codes 3 to 15 safe at tt) no longer
+       apply and are not measured again.
    * - R9
      - A stopped carrier with the switch held on grows the choke current.
      - high
@@ -211,3 +213,131 @@ was simulated in the review.
      - Already in the design: the SAR waits 2 CLK_CAL cycles (32 carrier cycles) before its three
        decisions, and the Pout window starts 33 ns after the last code change.
      - cal at tt: code 8, as the forced-code sweep.
+
+Review of the first circuit and of the plan's second version
+-------------------------------------------------------------
+
+The landed first circuit was read with its netlists, benches, logic, flow and faults, and its
+benches were rerun at single corners (findings T1 to T13). The plan's second version was then
+reviewed by hand with the ideal class-E equations (U1 to U5). The runs named below are ``signoff
+sim`` runs on the second network unless stated, and "run 85e0fe9" is the whole ``.ci/run`` on a
+clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - T1
+     - The output network passes 44.6 % of the drain's power to 50 ohm.
+     - high
+     - Trap at node a with Lt 0.2 nH, its f0 reactance absorbed into La.
+     - Study loss shares at tt (model, ``make study``): load 46 %, L2 18, Lb 18, switch 11, La 4,
+       choke 2, Lt 1, Cm trim 1. cal at tt in run 85e0fe9: 8.73 dBm, 30.4 % at code 0; pa at tt
+       near the ZVS code, 9.05 dBm and 38.5 % (extracted).
+   * - T2
+     - No C1 gives ZVS at cap low.
+     - high
+     - pa_ltrim, 2 bits of 0.47 pF sections on Cm, set by a first calibration pass.
+     - pa at ff_cold (cap low, schematic core): trim 2 crosses 0 V between codes 3 and 8 where
+       trim 1 never does. cal at ff_cold and ss_hot: code 0 (T4), rows open.
+   * - T3
+     - The sizing study could not see the corners.
+     - high
+     - Off-interval hump check; the 36 cases (4 switch corners, MIM 0.885, 1 and 1.115,
+       on-fraction -0.03, 0 and +0.03); Ron ratios from the kit's DC runs.
+     - ``tests/test_study.py``: the failing case passes the hump check at 3.069 pF, and the corner
+       set is complete and unique.
+   * - T4
+     - The latch samples in the on-state.
+     - high
+     - Track-and-hold from a replica of the last stage, then a StrongARM. Not built: from G_PRE
+       alone the hold comes 11 to 19 ps late (``doc/notes/latch_replica_tap.rst``).
+     - aperture in run 85e0fe9: -72.6 to -123.0 ps. cal ends at code 0 at every corner. Rows lead,
+       func_range, pout, de pending.
+   * - T5
+     - The sense bias is not settled at the first votes.
+     - high
+     - Not built (fast-settle switch or longer wait).
+     - Pending ``sense_settling``.
+   * - T6
+     - The sign reads the wrong side of the valley.
+     - high
+     - The trim sets X/R for ZVS inside the bank.
+     - Study: the turn-on voltage is not monotonic over the whole bank at 14 of 36 cases (model).
+       pa at tt, trim 1 (extracted): -36 mV at code 0, -23 at 3, +58 at 8, +153 at 12. Row for
+       codes 0, 8 and 15 at every corner not built (pending ``cal_zvs_record``).
+   * - T7
+     - The latch rows use an ideal clock and a flat drain.
+     - medium
+     - Not built; the latch bench is the first circuit's.
+     - latch in run 85e0fe9: sigma 5.70 mV, offset_mean -13.2 to +18.8 mV.
+   * - T8
+     - The switch gate exceeds 1.98 V at ff_cold.
+     - medium
+     - Not mended; the gate-peak row is not built.
+     - Not run on the second network.
+   * - T9
+     - The logic bench missed timing slips.
+     - high
+     - Drain model with 1.5 periods of bank settling, DEC held while lat_en is low, unsettled bias
+       for 6 decisions, done checked at its exact edge.
+     - ``tests/test_logic_slips.py``: the wait cut to 1, votes unsettled, votes a cycle early,
+       lat_en dropped early and the reset synchroniser removed each fail the bench (927 to 1779
+       fails, 1 for the synchroniser); the product bench gives 0.
+   * - T10
+     - DEC entered through one flop described as synchronous.
+     - medium
+     - DEC taken on the falling edge of CLK_CAL and retimed on the rising edge; SDC as it is
+       (``doc/notes/dec_half_period.rst``).
+     - ``make flow``: 1.52 ns setup, 0.165 ns hold slack, 0 route violations (run 85e0fe9).
+   * - T11
+     - The flow's slow corner lies outside the range.
+     - medium
+     - Not yet in the flow; ss_n40C_1v60 timed by hand on the routed layout.
+     - OpenSTA at ss_n40C_1v60: 1.468 ns setup, 0.341 ns hold. Pending ``flow_corners``.
+   * - T12
+     - No fault is shown to move the model.
+     - low
+     - Not done. With the switch drawn, the mult slip is now caught by LVS in ``signoff/pa_sw.toml``.
+     - ``signoff run signoff/pa_sw.toml``: fault switch_mult caught.
+   * - T13
+     - ``make sim`` failed on a fresh clone.
+     - medium
+     - ``make sim`` and ``make test`` build ``.venv`` first; the README gives the set-up.
+     - Fresh clone: ``make -n sim`` lists the environment's build first.
+   * - U1
+     - A comparator fired from CLK_CAL misses the hold.
+     - high
+     - One hold per CLK_CAL period fired from the hold edge; pa_cal samples on the opposite edge.
+       The logic side is built; the latch side is not (T4).
+     - Logic bench and ctrl bench (code 5, trim 1 at tt).
+   * - U2
+     - The trim pass cannot tell which side X/R is on.
+     - high
+     - The built rule (smallest trim with the drain negative at code 3) is run by the study at all
+       36 cases of the design point; no monotonic observable is built.
+     - Study (model): the ZVS code lies off the bank at 1 case and the worst Pout is 8.40 dBm.
+       Pending ``trim_rule``.
+   * - U3
+     - Trial and override codes exceed 1.98 V.
+     - high
+     - Open.
+     - pa at ff_cold (schematic core): 2.27 V at the probe trial (code 3, trim 2), 2.02 V at the ZVS
+       code. Study: 2.08 V (model). Row vpk pending.
+   * - U4
+     - Trim switches at RF voltages.
+     - high
+     - Each section's switch sits on node a (about +-0.3 V) behind a MIM to the 50 ohm node, and
+       the floating plate is biased at mid-rail through 200 kohm.
+     - The terminal extremes are not printed yet (pending ``trim_switch_extremes``).
+   * - U5
+     - Typical supply power can exceed 70 mW.
+     - medium
+     - Switch kept at 1.5 mm.
+     - cal ptot at tt: 62.8 mW (run 85e0fe9); drive pdrv 40.6 mW at tt, over its 35 mW row
+       (pending).

@@ -169,8 +169,18 @@ proc finish {cell} {
     puts "$cell: [drc list count total] Magic DRC errors"
 }
 
-# flat capacitance-only extraction, with each port's estimated strap resistance put between the
-# port and the device terminals on its net
+# a SPICE number with its scale suffix, as ext2spice writes large areas (4.515k)
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "not a SPICE number: $text"
+    }
+    if {$suffix eq ""} {return $mantissa}
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
+# flat capacitance-only extraction, with each port's estimated strap resistance, if any, put
+# between the port and the device terminals on its net
 proc write_extracted {cell estimates script} {
     global root
     load $cell
@@ -189,8 +199,9 @@ proc write_extracted {cell estimates script} {
 
     set ports [lrange [lsearch -inline -regexp [spice_lines spice/$cell.spice] "(?i)^\\.subckt $cell "] 2 end]
     set lines [list "* $cell, extracted by Magic (capacitance only) from build/layout/$cell.gds" \
-                   "* written by $script, which also estimates the strap resistors Rstrap_*" \
+                   "* written by $script, with parallel fingers summed" \
                    ".subckt $cell $ports"]
+    if {[llength $estimates]} {lappend lines "* the strap resistors Rstrap_* are estimates of $script"}
     set moved [dict create]
     foreach {port ohms} $estimates {dict set moved $port ${port}_fingers}
 
@@ -207,10 +218,14 @@ proc write_extracted {cell estimates script} {
                     set node [lindex $words $k]
                     if {[dict exists $moved $node]} {lset words $k [dict get $moved $node]}
                 }
+                if {![string match *fet* [lindex $words 5]]} {
+                    lappend lines [join $words]
+                    continue
+                }
                 set values [dict create]
                 foreach word [lrange $words 6 end] {
                     lassign [split $word =] name value
-                    dict set values $name $value
+                    dict set values $name [spice_number $value]
                 }
                 lassign [lsort [list [lindex $words 1] [lindex $words 3]]] first second
                 set key [list [lindex $words 5] $first [lindex $words 2] $second [lindex $words 4] \

@@ -126,4 +126,5 @@ label_port VDD metal4 $vdd_x1 [expr {$middle - 1}] [expr {$vdd_x1 + $strap}] [ex
 label_port VSS metal4 $vss_x1 [expr {$middle - 1}] [expr {$vss_x1 + $strap}] [expr {$middle + 1}] 4
 
 finish pa_drv_out
+write_extracted pa_drv_out {} "layout/pa_drv_out.tcl"
 quit -noprompt
