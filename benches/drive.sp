@@ -10,12 +10,13 @@ ven en 0 {vdd}
 vrf rf_src 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})
 rrf rf_src rf_in 50
 
-xdrv rf_in en g_pre ck_div vdd 0 pa_drv
+xdrv rf_in en g_pre tap ck_div vdd 0 pa_drv
 xout g_pre gate vdd 0 pa_drv_out
 xsw drain gate 0 pa_sw
 
-* latch replica stage and divider clock input
-crep g_pre 0 100f
+* the latch on TAP: its replica's first stage (5.4 and 1.2 um) and its flop's clock inverter
+* (1.68 and 0.84 um), about 12 fF of gate
+ctap tap 0 12f
 cck ck_div 0 10f
 
 * class-E load: choke from vdrain, shunt capacitance beside the switch, series tank into 12 ohm

@@ -1,73 +1,153 @@
-Drain sign latch, trip point over a slow drain ramp
+Drain sign latch: trip point with the real clock path and a class-E drain, found by a servo
+* the carrier drives pa_drv, pa_drv_out and the switch; the divider's CLK_CAL arms one hold a
+* period and the latch's replica takes pa_drv's TAP, as in the core
+* the drain is the ideal class-E waveform (duty 0.5) with its turn-on at the switch gate's 10 %
+* crossing, lifted to LVL at turn-on and scaled so that its mean stays at vdrain, as the choke
+* holds it; LVL is the drain's voltage at turn-on
+* a servo moves LVL down after each decision that reads the drain positive and up after each
+* that reads it negative, in steps that shrink from 10 mV to about 0.3 mV, so LVL settles at the
+* trip point and dithers about it; the last 16 decisions give the trip
+* the latch has its own supply, so power_mw is the latch alone (replica, arming, hold, comparator)
 .param period={1/2.44e9}
-.param tfall=300p
-.param ramp_start=-0.12 ramp_stop=0.12 cycles=300
-.param ramp_slope={(ramp_stop-ramp_start)/(cycles*period)}
-.param tstop={(cycles+2)*period}
+.param t_center=0.3n
+.param ndec=48
+.param tstart=8n
+.param tstop={tstart + (ndec + 1)*16*period}
+* servo step per decision, 10 mV shrinking with a 100 ns time constant
+.param step0=10m tau_step=100n
 
-* supplies, VDD through 1 ohm
+* supplies through 1 ohm; the latch on its own
 vsup sup 0 {vdd}
 rsup sup vdd 1
+vsupl supl 0 {vdd}
+rsupl supl vddl 1
 vone one 0 {vdd}
 
-* carrier at the final driver input with 35 ps edges, G_PRE falling at each switch turn-on
-vgp gp_src 0 pulse({vdd} 0 {tfall} 35p 35p {period/2-35p} {period})
-rgp gp_src g_pre 50
+* carrier from 50 ohm with 30 ps edges
+vrf rf_src 0 pulse(0 {vdd} 0.1n 30p 30p {period/2-30p} {period})
+rrf rf_src rf_in 50
 
-* drain waveform
-* flat at the ramp level V from 20 to 280 ps after each G_PRE fall, which covers the
-* evaluation from the replica's edge to the next G_PRE rise at every corner, and high
-* between so that its mean stays at vdrain
-* the envelope starts at 0, so the operating point sits at the drain mean
-.param low_width=260p duty={(low_width+40p)/period}
-vsq sq 0 pulse({-duty/(1-duty)} 1 {tfall-20p} 40p 40p {low_width} {period})
-bdrain drain_src 0 v={vdrain + min(1, time/1n)*v(sq)*(ramp_start + ramp_slope*time - vdrain)}
-rdrain drain_src drain 1
+* enables through kit buffers
+xen one 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xlen one 0 0 vdd vdd lat_en sky130_fd_sc_hd__buf_2
 
+xdrv rf_in en g_pre tap ck_div vdd 0 pa_drv
+xdrv_out g_pre gate vdd 0 pa_drv_out
+xsw drain gate 0 pa_sw
+xdiv ck_div en clk_cal vdd 0 pa_div16
 xsense drain sns ref 0 pa_sense
-xlatch sns ref g_pre lat_en dec vdd 0 pa_latch
-
-* enable and output buffers
-xen one 0 0 vdd vdd lat_en sky130_fd_sc_hd__buf_2
+xlatch sns ref tap clk_cal lat_en dec vddl 0 pa_latch
 xdec dec 0 0 vdd vdd dec_buf sky130_fd_sc_hd__buf_2
-* est. wire
-cdec dec 0 2f
 
-.save v(dec) v(drain) v(sns) v(ref) v(sup) i(vsup)
+* est. wire, as in the core
+cw_gate gate 0 60f
+cw_pre g_pre 0 20f
+cw_ck ck_div 0 10f
+cw_sns sns 0 5f
+cw_ref ref 0 5f
+cw_dec dec 0 2f
+
+* servo level: a 1 F integrator charged at +-step/(16 periods), off at the operating point
+blv 0 lvl i={(time > tstart - 2n ? 1 : 0)*step0*exp(-time/tau_step)/(16*period)*(v(dec_buf) > 0.5*v(vdd) ? -1 : 1)}
+clv lvl 0 1
+rlv lvl 0 1e12
+
+* drain: phase PH in periods from the turn-on, -0.5 to 0.5; off for PH < 0
+* class-E off-state voltage pi VD (th - 3 pi/2 - pi/2 cos th - sin th), th = 2 pi (PH + 1)
+* LVL + (1 - LVL/vdrain) times the waveform keeps the mean at vdrain for any LVL
+* the drain starts at vdrain, so that the sense network's mean and level nodes start settled
+.func ph(t) {(t - t_center - period*floor((t - t_center)/period + 0.5))/period}
+.func vce(p) {p < 0 ? pi*vdrain*(2*pi*(p + 1) - 1.5*pi - 0.5*pi*cos(2*pi*(p + 1)) - sin(2*pi*(p + 1))) : 0}
+bdrain drain_src 0 v={vdrain + min(1, time/1n)*(v(lvl) + (1 - v(lvl)/vdrain)*vce(ph(time)) - vdrain)}
+rdrain drain_src drain 1m
+
+.save v(gate) v(vdd) v(dec) v(dec_buf) v(lvl) v(sns) v(ref) v(xlatch.trk) v(supl) i(vsupl)
 .tran 1p {tstop} 0 2p
 
 .control
+* short run to find the gate's 10 % crossing, the drain's turn-on
+tran 1p 2.5n
+let vdd_end = v(vdd)[length(v(vdd)) - 1]
+let gate_start = 0.1*vdd_end
+meas tran t_gate when v(gate)=$&gate_start rise=last
+set center = "$&t_gate"
+alterparam t_center = $center
+reset
 run
+
 let period = 1/2.44e9
-let tfall = 300e-12
+let ndec = 48
+let tstart = 8e-9
+let vdd_end = v(vdd)[length(v(vdd)) - 1]
+let gate_start = 0.1*vdd_end
+let trk_mid = 0.5*vdd_end
+let dsns = v(sns) - v(ref)
 
-* first rise of DEC after start-up marks the first decision above the trip point
-meas tran t_rise when v(dec)=0.9 rise=1 td=2n
-let cycle = floor((t_rise - tfall)/period)
+* per decision: the hold (TRK's fall), the gate's 10 % crossing before it, LVL and SNS - REF
+* at that crossing
+let lv = vector(ndec)
+let dx = vector(ndec)
+let n = 0
+while n < ndec
+  let k1 = n + 1
+  meas tran t_hold when v(xlatch.trk)=$&trk_mid fall=$&k1 td=8n
+  let t_from = t_hold - 0.6*period
+  meas tran t_g when v(gate)=$&gate_start rise=1 td=$&t_from
+  meas tran lvl_n find v(lvl) at=$&t_g
+  meas tran dx_n find dsns at=$&t_g
+  let lv[n] = lvl_n
+  let dx[n] = dx_n
+  let n = n + 1
+end
 
-* inputs and drain at the start of the decisions either side of the trip
-let t_one = tfall + 25p + cycle*period
-let t_zero = t_one - period
-meas tran sns_one find v(sns) at=$&t_one
-meas tran ref_one find v(ref) at=$&t_one
-meas tran drain_one find v(drain) at=$&t_one
-meas tran sns_zero find v(sns) at=$&t_zero
-meas tran ref_zero find v(ref) at=$&t_zero
-meas tran drain_zero find v(drain) at=$&t_zero
+* trip: mean over the last 16 decisions
+let n0 = ndec - 16
+let sum_lv = 0
+let sum_dx = 0
+let n = n0
+while n < ndec
+  let sum_lv = sum_lv + lv[n]
+  let sum_dx = sum_dx + dx[n]
+  let n = n + 1
+end
+let lvl_trip = sum_lv/16
+let dx_trip = sum_dx/16
 
-* divider ratio from the input swing between drain low and drain high
-let t_high = t_one - 80p
-meas tran sns_high find v(sns) at=$&t_high
-meas tran ref_high find v(ref) at=$&t_high
-meas tran drain_high find v(drain) at=$&t_high
+* sense gain: SNS - REF against LVL over all decisions, least squares
+let mlv = mean(lv)
+let mdx = mean(dx)
+let sxy = 0
+let sxx = 0
+let n = 0
+while n < ndec
+  let sxy = sxy + (lv[n] - mlv)*(dx[n] - mdx)
+  let sxx = sxx + (lv[n] - mlv)^2
+  let n = n + 1
+end
+let k = sxy/sxx
 
-meas tran isup avg i(vsup) from=2n to=$&t_rise
-meas tran vsup_v avg v(sup) from=2n to=$&t_rise
+* the servo's span over the last 16 decisions, to show it has settled
+let lv_max = lv[n0]
+let lv_min = lv[n0]
+let n = n0
+while n < ndec
+  if lv[n] > lv_max
+    let lv_max = lv[n]
+  end
+  if lv[n] < lv_min
+    let lv_min = lv[n]
+  end
+  let n = n + 1
+end
+let dither_mv = 1e3*(lv_max - lv_min)
 
-let offset_mv = 500*(sns_one - ref_one + sns_zero - ref_zero)
-let offset_mean_mv = 500*(drain_one + drain_zero)
-let k = (sns_high - ref_high - sns_one + ref_one)/(drain_high - drain_one)
+meas tran isup avg i(vsupl) from=$&tstart to=$&t_hold
+meas tran vsup_v avg v(supl) from=$&tstart to=$&t_hold
+
+let offset_mv = 1e3*dx_trip
+let offset_mean_mv = 1e3*lvl_trip
 let power_mw = -isup*vsup_v*1e3
+echo "dither_mv = $&dither_mv"
 echo "offset_mv = $&offset_mv"
 echo "offset_mean_mv = $&offset_mean_mv"
 echo "k = $&k"

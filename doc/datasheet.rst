@@ -189,11 +189,14 @@ pa_bank and pa_drv_out from their extracted layouts.
      - 2.48
      - at most 1.98
 
-The calibration does not find ZVS yet. The latch is clocked from G_PRE and samples the drain 73
-to 123 ps after the switch turns on (aperture bench), and with this network the drain's sign
-there reads positive at every trial, so every run ends at code 0. The forced-code runs place the
-ZVS code near 5 at tt with the trim at 1 (pa bench, extracted: -23 mV at code 3, +58 mV at code
-8). These rows are open in ``signoff/pending``.
+The table above is from run 85e0fe9, whose latch was clocked from G_PRE and sampled the drain
+73 to 123 ps after the switch turned on, so every run ended at code 0. The latch now holds SNS
+and REF with a track-and-hold released by a replica of the last driver stages from pa_drv's TAP
+and decides with a PMOS-input StrongARM. With it, cal at tt calibrates to code 5 at trim 1 and
+gives 9.07 dBm, 36.9 % drain efficiency, 61.5 mW in all and a 1.89 V peak (run
+``build/lead/cal_tt``, extracted switch, bank and last driver stage); the forced-code runs place
+the ZVS code near 5 there (pa bench, extracted: -23 mV at code 3, +58 mV at code 8). The other
+corners are not yet run with this latch. These rows stay open in ``signoff/pending``.
 
 .. figure:: plots/code_sweep_tt.png
 

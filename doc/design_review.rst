@@ -255,10 +255,13 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
    * - T4
      - The latch samples in the on-state.
      - high
-     - Track-and-hold from a replica of the last stage, then a StrongARM. Not built: from G_PRE
-       alone the hold comes 11 to 19 ps late (``doc/notes/latch_replica_tap.rst``).
-     - aperture in run 85e0fe9: -72.6 to -123.0 ps. cal ends at code 0 at every corner. Rows lead,
-       func_range, pout, de pending.
+     - Track-and-hold on SNS and REF released by a replica of xi5 and pa_drv_out driven from
+       pa_drv's TAP (its node n4), one hold a CLK_CAL period, then a PMOS-input StrongARM fired
+       from the hold edge plus three inverters (``doc/notes/latch_replica_tap.rst``,
+       ``doc/notes/latch_arm_flop.rst``, ``doc/notes/latch_hold_cap.rst``).
+     - aperture, schematic latch (run ``build/lead/ap7``): +3.6, -11.8, -12.8 and -0.8 ps at tt,
+       ss_hot, ss_cold and ff_cold; row lead pending. cal at tt (run ``build/lead/cal_tt``):
+       code 5, trim 1, 9.07 dBm, 36.9 %. The other corners' cal is not yet run with this latch.
    * - T5
      - The sense bias is not settled at the first votes.
      - high
@@ -314,8 +317,11 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - A comparator fired from CLK_CAL misses the hold.
      - high
      - One hold per CLK_CAL period fired from the hold edge; pa_cal samples on the opposite edge.
-       The logic side is built; the latch side is not (T4).
-     - Logic bench and ctrl bench (code 5, trim 1 at tt).
+       Both sides are built: REQ = CLK_CAL and LAT_EN arms the hold through a flop clocked from
+       TAP, and the StrongARM fires from the hold edge, never from a divider edge.
+     - Logic bench; cal at tt with the built latch (run ``build/lead/cal_tt``: code 5, trim 1).
+       The decision time for a 1 mV input at ss_cold is not yet measured (pending
+       ``dec_synchroniser``).
    * - U2
      - The trim pass cannot tell which side X/R is on.
      - high

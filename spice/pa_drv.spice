@@ -1,4 +1,5 @@
-.subckt pa_drv RF_IN EN G_PRE CK_DIV VDD VSS
+.subckt pa_drv RF_IN EN G_PRE TAP CK_DIV VDD VSS
+* TAP is node n4, the input of the G_PRE inverter, for the latch's hold replica
 * input inverter, about 6 fF at RF_IN
 xi1p n1 RF_IN VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 nf=1 ad=1.102 as=1.102 pd=4.38 ps=4.38
 xi1n n1 RF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=1.78 ps=1.78
@@ -15,12 +16,12 @@ xnandn1 n3 n2 nand_mid VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5
 xnandn2 nand_mid EN VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.655 pd=1.16 ps=14.74
 
 * fourth inverter
-xi4p n4 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
-xi4n n4 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=6 ad=3.741 as=4.988 pd=1.74 ps=10.92
+xi4p TAP n3 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
+xi4n TAP n3 VSS VSS sky130_fd_pr__nfet_01v8 w=25.8 l=0.15 nf=6 ad=3.741 as=4.988 pd=1.74 ps=10.92
 
-* G_PRE driver, about 1 pF of pa_drv_out plus 0.1 pF of latch replica
-xi5p G_PRE n4 VDD VDD sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=54 ad=39.15 as=40.6 pd=15.66 ps=26.24
-xi5n G_PRE n4 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+* G_PRE driver, about 1 pF of pa_drv_out; the latch's replica and flop clock, about 12 fF, hang on TAP
+xi5p G_PRE TAP VDD VDD sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=54 ad=39.15 as=40.6 pd=15.66 ps=26.24
+xi5n G_PRE TAP VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 
 * the p/n ratios of the nand, xi4 and xi5 are skewed on purpose. The switch conducts above
 * 0.65 to 0.74 V, well below mid-rail, so GATE must be high for less than half the period at

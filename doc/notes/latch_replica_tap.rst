@@ -14,9 +14,10 @@ Cause
    it is loaded.
 
 Fix
-   Not built. Driving the replica from pa_drv's node n4 (the input of its last inverter, xi5)
-   through a 1/50 copy of xi5 and a 1/100 copy of pa_drv_out gave +2.9 ps (tt), +0.5 (ss_hot),
-   -4.9 (ss_cold) and -3.5 ps (ff_cold) in the same decks, which needs n4 as a port of pa_drv
-   and an input of pa_latch. The aperture and latch benches must then be rebuilt for one
-   decision per CLK_CAL period. The product still carries the G_PRE-clocked double-tail latch,
-   and the row ``lead`` stays open.
+   pa_drv's node n4 is its port TAP and the replica's input in pa_latch: a copy of xi5 with a
+   1.2 um nfet and about 7 fF on its output, a 1/100 copy of pa_drv_out, and a low-threshold
+   foot in the hold stack. In the rebuilt aperture bench (real clock path, one hold a CLK_CAL
+   period, schematic) the hold leads the gate's 10 % crossing by +3.6 ps at tt, -11.8 at
+   ss_hot, -12.8 at ss_cold and -0.8 at ff_cold (run ``build/lead/ap7``). The slow corners
+   stay outside the row's 5 ps; the attempts are listed with the row ``lead`` in the pending
+   list.

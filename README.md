@@ -3,8 +3,9 @@
 kaw-classe-trimmed-pa is a 2.44 GHz single-ended class-E power amplifier IP for a low-power 2.4 GHz
 ISM radio on SKY130. A thin-oxide nfet_01v8 switch runs from a 0.5 V drain supply, so the peak
 drain voltage stays under 1.98 V. Its shunt capacitance C1 is trimmed at start-up by a 4-bit SAR:
-a capacitive divider and a PMOS-input latch read the sign of the drain voltage at each turn-on,
-and the SAR sets the MIM bank code so that the switch turns on at zero drain voltage (ZVS). A
+a capacitive divider, a track-and-hold released by a replica of the last driver stages and a
+PMOS-input StrongARM read the sign of the drain voltage at the switch's turn-on, once a CLK_CAL
+period, and the SAR sets the MIM bank code so that the switch turns on at zero drain voltage (ZVS). A
 first pass sets a 2-bit trim of the Pi's series capacitor Cm, which restores the load's X/R over
 the MIM spread.
 
@@ -13,7 +14,7 @@ the MIM spread.
               |                                                   |
 RF_IN --> [pa_drv]--G_PRE-->[pa_drv_out]--GATE-->[pa_sw]       L1 choke (Q 40)
 EN ------>   |   |                                 |              |
-             |   +--G_PRE--> [pa_latch]      DRAIN +--L2--C2--a--+--Cm--+--> RF_OUT 50 ohm
+             |   +--TAP----> [pa_latch]      DRAIN +--L2--C2--a--+--Cm--+--> RF_OUT 50 ohm
           CK_DIV               ^   | DEC           |            |  |     |  |
              |      SNS,REF ---+   |        [pa_bank] <- B[3:0] La Lt  [pa_ltrim] Lb
          [pa_div16]  [pa_sense] <- DRAIN     (4-bit C1)          |  Ct   <- T[1:0] |
