@@ -193,10 +193,12 @@ The table above is from run 85e0fe9, whose latch was clocked from G_PRE and samp
 73 to 123 ps after the switch turned on, so every run ended at code 0. The latch now holds SNS
 and REF with a track-and-hold released by a replica of the last driver stages from pa_drv's TAP
 and decides with a PMOS-input StrongARM. With it, cal at tt calibrates to code 5 at trim 1 and
-gives 9.07 dBm, 36.9 % drain efficiency, 61.5 mW in all and a 1.89 V peak (run
-``build/lead/cal_tt``, extracted switch, bank and last driver stage); the forced-code runs place
-the ZVS code near 5 there (pa bench, extracted: -23 mV at code 3, +58 mV at code 8). The other
-corners are not yet run with this latch. These rows stay open in ``signoff/pending``.
+gives 9.07 dBm, 36.9 % drain efficiency, 61.5 mW in all and a 1.89 V peak; the forced-code runs
+place the ZVS code near 5 there (pa bench, extracted: -23 mV at code 3, +58 mV at code 8). At
+ff_cold it calibrates to code 6 at trim 2 (10.93 dBm, 42.0 %, 2.22 V peak). At ss_hot and
+ss_cold it ends at code 0 (7.49 and 8.32 dBm), because the latch trips with the drain 52 to 64 mV
+below zero there. All from the CI run of commit aab03e3, extracted switch, bank and last driver
+stage, other blocks schematic. These rows stay open in ``signoff/pending``.
 
 .. figure:: plots/code_sweep_tt.png
 

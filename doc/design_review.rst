@@ -261,7 +261,9 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
        ``doc/notes/latch_arm_flop.rst``, ``doc/notes/latch_hold_cap.rst``).
      - aperture, schematic latch (run ``build/lead/ap7``): +3.6, -11.8, -12.8 and -0.8 ps at tt,
        ss_hot, ss_cold and ff_cold; row lead pending. cal at tt (run ``build/lead/cal_tt``):
-       code 5, trim 1, 9.07 dBm, 36.9 %. The other corners' cal is not yet run with this latch.
+       code 5, trim 1, 9.07 dBm, 36.9 %. CI run of commit aab03e3: code 6 at ff_cold, code 0
+       at ss_hot and ss_cold, where the latch trips 52 to 64 mV below zero drain (pending
+       offset_mean, pout, func_range).
    * - T5
      - The sense bias is not settled at the first votes.
      - high
