@@ -16,7 +16,12 @@ What was run
 Cause
    Not established. The drift points at the sense bias (100 kohm into SNS and REF, 25 to 50 ns)
    taking the hold's charge back each period, and the slow resolution at the kick on the 70 fF
-   hold nodes; neither is yet separated by a bench.
+   hold nodes; neither is yet separated by a bench. One candidate, not yet simulated: EV_B
+   rises only three inverters after TRK has reopened the switches, so the hold nodes, still
+   kicked up and carrying the decided side's part of the StrongARM's coupling, are reconnected
+   to SNS and REF and leave a decision-dependent charge there each period, which the 25 ns bias
+   keeps for several decisions. Resetting the StrongARM from ARM's fall, before TRK rises, would
+   let the kick reverse while the hold nodes are still isolated.
 
 Fix
    None yet; the row offset_mean stays in the pending list with this figure. The first version
