@@ -1,5 +1,3 @@
-"""gap bench: calibrate from power-up, then force the codes two either side at the trim found and compare drain efficiency."""
-
 import concurrent.futures
 import os
 import sys

@@ -1,5 +1,3 @@
-"""model bench: the network model, fed with block figures of this corner, against the transistor stage at three codes."""
-
 import concurrent.futures
 import math
 import os

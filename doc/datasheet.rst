@@ -194,7 +194,7 @@ The table above is from run 85e0fe9, whose latch was clocked from G_PRE and samp
 and REF with a track-and-hold released by a replica of the last driver stages from pa_drv's TAP
 and decides with a PMOS-input StrongARM. With it, cal at tt calibrates to code 5 at trim 1 and
 gives 9.07 dBm, 36.9 % drain efficiency, 61.5 mW in all and a 1.89 V peak; the forced-code runs
-place the ZVS code near 5 there (pa bench, extracted: -23 mV at code 3, +58 mV at code 8). At
+place the ZVS code near 5 there (pa bench, extracted, run 85e0fe9: -23 mV at code 3, +58 mV at code 8). At
 ff_cold it calibrates to code 6 at trim 2 (10.93 dBm, 42.0 %, 2.22 V peak). At ss_hot and
 ss_cold it ends at code 0 (7.49 and 8.32 dBm), because the latch trips with the drain 52 to 64 mV
 below zero there. All from the CI run of commit aab03e3, extracted switch, bank and last driver

@@ -259,8 +259,8 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
        pa_drv's TAP (its node n4), one hold a CLK_CAL period, then a PMOS-input StrongARM fired
        from the hold edge plus three inverters (``doc/notes/latch_replica_tap.rst``,
        ``doc/notes/latch_arm_flop.rst``, ``doc/notes/latch_hold_cap.rst``).
-     - aperture, schematic latch (run ``build/lead/ap7``): +3.6, -11.8, -12.8 and -0.8 ps at tt,
-       ss_hot, ss_cold and ff_cold; row lead pending. cal at tt (run ``build/lead/cal_tt``):
+     - aperture, schematic latch (run ``build/latch_runs/ap7``): +3.6, -11.8, -12.8 and -0.8 ps at tt,
+       ss_hot, ss_cold and ff_cold; row lead pending. cal at tt, extracted (run ``build/latch_runs/cal_tt``):
        code 5, trim 1, 9.07 dBm, 36.9 %. CI run of commit aab03e3: code 6 at ff_cold, code 0
        at ss_hot and ss_cold, where the latch trips 52 to 64 mV below zero drain (pending
        offset_mean, pout, func_range).
@@ -279,8 +279,11 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
    * - T7
      - The latch rows use an ideal clock and a flat drain.
      - medium
-     - Not built; the latch bench is the first circuit's.
-     - latch in run 85e0fe9: sigma 5.70 mV, offset_mean -13.2 to +18.8 mV.
+     - The latch bench runs the real clock path (pa_drv, pa_drv_out, pa_sw, the divider) and a
+       class-E drain whose mean stays at VD, and finds the trip with a servo over 48 decisions.
+     - latch, schematic latch, CI run of commit aab03e3: sigma 10.94 mV over 40 samples at tt,
+       offset_mean -52.1, -63.7, -51.7 and +1.7 mV at tt, ss_hot, ss_cold and ff_cold
+       (pending, ``doc/notes/latch_servo_trip.rst``).
    * - T8
      - The switch gate exceeds 1.98 V at ff_cold.
      - medium
@@ -298,7 +301,9 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - DEC entered through one flop described as synchronous.
      - medium
      - DEC taken on the falling edge of CLK_CAL and retimed on the rising edge; SDC as it is
-       (``doc/notes/dec_half_period.rst``).
+       (``doc/notes/dec_half_period.rst``). The latch now sets DEC once a CLK_CAL period from a
+       hold armed on the rising edge; its decision time at ss_cold is not yet measured
+       (pending ``dec_synchroniser``).
      - ``make flow``: 1.52 ns setup, 0.165 ns hold slack, 0 route violations (run 85e0fe9).
    * - T11
      - The flow's slow corner lies outside the range.
@@ -321,7 +326,7 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - One hold per CLK_CAL period fired from the hold edge; pa_cal samples on the opposite edge.
        Both sides are built: REQ = CLK_CAL and LAT_EN arms the hold through a flop clocked from
        TAP, and the StrongARM fires from the hold edge, never from a divider edge.
-     - Logic bench; cal at tt with the built latch (run ``build/lead/cal_tt``: code 5, trim 1).
+     - Logic bench; cal at tt with the built latch, extracted (run ``build/latch_runs/cal_tt``: code 5, trim 1).
        The decision time for a 1 mV input at ss_cold is not yet measured (pending
        ``dec_synchroniser``).
    * - U2

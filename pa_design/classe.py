@@ -1,5 +1,3 @@
-"""Class-E stage sizing: the published infinite-QL forms and Sokal's finite-QL, finite-choke forms."""
-
 import math
 from dataclasses import dataclass
 

@@ -12,7 +12,8 @@ xr1p rep_pre TAP VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=1 ad=1.566 as=1
 xr1n rep_pre TAP VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xr2p rep rep_pre VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 * about 7 fF on REP_PRE sets the hold on the gate's turn-on; the first stage is sized for a
-* strong falling edge, since its corner spread set the lead's spread (0.8 um nfet: 19 ps, 1.2: 11)
+* strong falling edge, since its corner spread set the hold's spread over the corners (0.8 um
+* nfet: 19 ps, 1.2: 11)
 xcrp rep_pre VSS sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
 xr2n rep rep_pre VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -6,7 +6,7 @@ Symptom
    rose: the master's 0.42 um transmission gate and the request gate could not overturn the
    keeper within REP's 205 ps high half. Then, with clocked feedback and the flop clocked from
    REP, the aperture bench gave -4.4 ps at tt and -3.3 ps at ff_cold but -135 ps at ss_hot and
-   -133 ps at ss_cold (run ``build/lead/ap5``, schematic latch).
+   -133 ps at ss_cold (run ``build/latch_runs/ap5``, schematic latch).
 
 Cause
    The slave's path from REP's fall to ARM's rise (a clock inverter, the slave passing a 1 on its

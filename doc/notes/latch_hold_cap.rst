@@ -4,8 +4,8 @@ Hold capacitors lowered the sense ratio
 Symptom
    With a 4 x 4 um MIM hold capacitor on each of SNS_H and REF_H beside the input pair, the
    servo latch bench at tt read SNS - REF of +18 to +25 mV at the hold with the drain at 0 V at
-   turn-on, so DEC stayed high and the servo ran to its limit (run ``build/lead/lt1``, schematic).
-   The aperture bench gave a sense ratio k of 0.37 to 0.41 (run ``build/lead/ap6``).
+   turn-on, so DEC stayed high and the servo ran to its limit (run ``build/latch_runs/lt1``, schematic).
+   The aperture bench gave a sense ratio k of 0.37 to 0.41 (run ``build/latch_runs/ap6``, schematic).
 
 Cause
    SNS carries the hold capacitance while it tracks, so k = Ctop/(Ctop + Cbot + Cin) fell from the
@@ -14,5 +14,5 @@ Cause
 
 Fix
    The MIM hold capacitors are removed; the input pair's gate (about 70 fF) holds. k is 0.43 to
-   0.47 over the corners (aperture runs of the variant, schematic), and the tracking lag
-   shortens by about a quarter.
+   0.47 over the corners (standalone runs of the aperture deck at the four corners, not kept,
+   schematic), and the tracking lag is estimated to shorten by about a quarter.

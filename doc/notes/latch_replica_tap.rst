@@ -18,6 +18,6 @@ Fix
    1.2 um nfet and about 7 fF on its output, a 1/100 copy of pa_drv_out, and a low-threshold
    foot in the hold stack. In the rebuilt aperture bench (real clock path, one hold a CLK_CAL
    period, schematic) the hold leads the gate's 10 % crossing by +3.6 ps at tt, -11.8 at
-   ss_hot, -12.8 at ss_cold and -0.8 at ff_cold (run ``build/lead/ap7``). The slow corners
+   ss_hot, -12.8 at ss_cold and -0.8 at ff_cold (run ``build/latch_runs/ap7``). The slow corners
    stay outside the row's 5 ps; the attempts are listed with the row ``lead`` in the pending
    list.

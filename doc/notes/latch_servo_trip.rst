@@ -4,11 +4,12 @@ The rebuilt latch trips 52 mV below zero drain at tt
 Symptom
    The servo latch bench (real clock path, class-E drain whose mean stays at the drain supply)
    settled with the drain at -52.1 mV at turn-on at tt, where SNS - REF at the gate's 10 %
-   crossing was -35.5 mV (run ``build/lead/lt3``, schematic). One LSB of C1 is 22 mV at the
+   crossing was -35.5 mV (run ``build/latch_runs/lt3``, schematic). One LSB of C1 is 22 mV at the
    drain.
 
 What was run
-   A standalone run of the same deck with the drain held at -52 mV (no servo, 40 ns): the held
+   A standalone run of the same deck at tt with the drain held at -52 mV (no servo, 40 ns,
+   schematic, not kept): the held
    difference followed SNS - REF within 1.4 mV, SNS - REF drifted from -22.5 to -28.6 mV over
    the 40 ns, and every decision read negative. At the StrongARM's tail edge both hold nodes
    rose by 0.4 V, and a 30 mV input took about 1 ns to resolve.

@@ -1,5 +1,3 @@
-"""Forced-code sweep at tt through the pa bench, plotted as Pout, drain efficiency and turn-on drain voltage."""
-
 import re
 import subprocess
 import sys

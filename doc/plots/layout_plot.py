@@ -1,5 +1,3 @@
-"""Pictures of the drawn blocks from their GDS, with the kit's KLayout layer colours: doc/plots/layout_CELL.png."""
-
 import os
 import sys
 from pathlib import Path

@@ -55,7 +55,7 @@ are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and `signoff/pe
 | calibrated code | 1 to 14 | 5 | 0 | 0 | 6 | cal | pending |
 | calibrated trim | | 1 | 0 | 1 | 2 | cal | |
 | latch trip, drain-referred (mV) | -22 to 22 | -52.1 | -63.7 | -51.7 | 1.7 | latch | pending |
-| latch lead on the gate's start (ps) | -5 to 5 | 3.6 | -11.8 | -12.8 | -0.8 | aperture | pending |
+| latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 3.6 | -11.8 | -12.8 | -0.8 | aperture | pending |
 | peak drain voltage over the run (V) | at most 1.98 | 1.89 | 1.67 | 1.92 | 2.22 | cal | pending |
 | driver power (mW) | at most 35 at tt, 45 at every corner | 40.1 | 30.2 | 28.8 | 50.1 | drive | pending |
 | setup and hold slack of the logic (ns) | at least 0 | 1.522 and 0.165 | | | | flow | met |
