@@ -40,9 +40,11 @@ cw_dec dec 0 2f
 
 * drain waveform, the ramp's phase PHI in periods from the centre, -0.5 to 0.5
 * the hump 2 vdrain sin(pi phi)^2 has no slope at the centre and keeps the mean at vdrain
+* the drain starts at vdrain, so that the sense network's mean and level nodes start settled and
+* SNS sits at its working level (about 0.27 V at tt) at each hold, where the switches open
 * the 1 mohm source holds the drain within about 1 mV of the waveform while the switch conducts
 .func saw(t) {t - t_center - shift - period*floor((t - t_center - shift)/period + 0.5)}
-bdrain drain_src 0 v={min(1, time/1n)*(slope*saw(time) + 2*vdrain*pow(sin(pi*saw(time)/period), 2))}
+bdrain drain_src 0 v={vdrain + min(1, time/1n)*(slope*saw(time) + 2*vdrain*pow(sin(pi*saw(time)/period), 2) - vdrain)}
 rdrain drain_src drain 1m
 
 .save v(gate) v(vdd) v(drain) v(dec) v(xlatch.trk_b) v(xlatch.sns_h) v(xlatch.ref_h)

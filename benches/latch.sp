@@ -83,8 +83,8 @@ let gate_start = 0.1*vdd_end
 let trk_mid = 0.5*vdd_end
 let dsns = v(sns) - v(ref)
 
-* per decision: the hold (TRK's fall), the gate's 10 % crossing before it, LVL and SNS - REF
-* at that crossing
+* per decision: the lock (TRK's fall, just after the sample), the gate's 10 % crossing before it,
+* and LVL and SNS - REF at that crossing
 let lv = vector(ndec)
 let dx = vector(ndec)
 let n = 0

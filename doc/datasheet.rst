@@ -191,14 +191,17 @@ pa_bank and pa_drv_out from their extracted layouts.
 
 The table above is from run 85e0fe9, whose latch was clocked from G_PRE and sampled the drain
 73 to 123 ps after the switch turned on, so every run ended at code 0. The latch now holds SNS
-and REF with a track-and-hold released by a replica of the last driver stages from pa_drv's TAP
-and decides with a PMOS-input StrongARM. With it, cal at tt calibrates to code 5 at trim 1 and
-gives 9.07 dBm, 36.9 % drain efficiency, 61.5 mW in all and a 1.89 V peak; the forced-code runs
-place the ZVS code near 5 there (pa bench, extracted, run 85e0fe9: -23 mV at code 3, +58 mV at code 8). At
-ff_cold it calibrates to code 6 at trim 2 (10.93 dBm, 42.0 %, 2.22 V peak). At ss_hot and
-ss_cold it ends at code 0 (7.49 and 8.32 dBm), because the latch trips with the drain 52 to 64 mV
-below zero there. All from the CI run of commit aab03e3, extracted switch, bank and last driver
-stage, other blocks schematic. These rows stay open in ``signoff/pending``.
+and REF with a track-and-hold whose switches' gate is a replica of the last driver stages from
+pa_drv's TAP, inverted by one strong stage, and decides with a PMOS-input StrongARM. It samples
+within 3.4 ps of the switch gate's start at every corner (aperture, run
+``build/latch_runs/ap8``, schematic latch) and trips within 7 mV of zero drain (latch, runs
+``build/latch_runs/lt7`` and ``lt6``, schematic latch). With it, cal calibrates to code 5, trim 1 at tt (9.07 dBm, 36.9 %
+drain efficiency, 62.0 mW in all, 1.89 V peak); the forced-code runs place the ZVS code near 5
+there (pa bench, extracted, run 85e0fe9: -23 mV at code 3, +58 mV at code 8). At ss_hot it ends
+at code 2, trim 0 (7.61 dBm, 32.2 %), at ss_cold at code 0, trim 3 (7.34 dBm, 28.6 %), and at
+ff_cold at code 12, trim 3 (10.44 dBm, 42.3 %, 2.35 V peak, 76.6 mW). All cal figures from run
+``build/latch_runs/cal2``: extracted switch, bank and last driver stage, other blocks schematic.
+These rows stay open in ``signoff/pending``.
 
 .. figure:: plots/code_sweep_tt.png
 

@@ -255,15 +255,17 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
    * - T4
      - The latch samples in the on-state.
      - high
-     - Track-and-hold on SNS and REF released by a replica of xi5 and pa_drv_out driven from
-       pa_drv's TAP (its node n4), one hold a CLK_CAL period, then a PMOS-input StrongARM fired
-       from the hold edge plus three inverters (``doc/notes/latch_replica_tap.rst``,
-       ``doc/notes/latch_arm_flop.rst``, ``doc/notes/latch_hold_cap.rst``).
-     - aperture, schematic latch (run ``build/latch_runs/ap7``): +3.6, -11.8, -12.8 and -0.8 ps at tt,
-       ss_hot, ss_cold and ff_cold; row lead pending. cal at tt, extracted (run ``build/latch_runs/cal_tt``):
-       code 5, trim 1, 9.07 dBm, 36.9 %. CI run of commit aab03e3: code 6 at ff_cold, code 0
-       at ss_hot and ss_cold, where the latch trips 52 to 64 mV below zero drain (pending
-       offset_mean, pout, func_range).
+     - Track-and-hold on SNS and REF whose switches' gate is a replica of xi5 and pa_drv_out,
+       driven from pa_drv's TAP (its node n4) and inverted by one strong stage; one sample a
+       CLK_CAL period, kept by cutting that gate's pull-up; then a PMOS-input StrongARM fired
+       from the lock edge plus three inverters (``doc/notes/latch_replica_tap.rst``,
+       ``doc/notes/latch_arm_flop.rst``, ``doc/notes/latch_hold_cap.rst``,
+       ``doc/notes/latch_servo_trip.rst``, ``doc/notes/latch_sample_gate.rst``).
+     - aperture, schematic latch, drain starting at its supply (run ``build/latch_runs/ap8``):
+       +2.5, -1.0, +0.7 and -3.4 ps at tt, ss_hot, ss_cold and ff_cold (row lead met). cal,
+       extracted core (run ``build/latch_runs/cal2``): code 5 trim 1 at tt (9.07 dBm), code 2
+       trim 0 at ss_hot (7.61), code 0 trim 3 at ss_cold (7.34), code 12 trim 3 at ff_cold
+       (10.44); pout, de, h2, ptot, vpk and func_range pending.
    * - T5
      - The sense bias is not settled at the first votes.
      - high
@@ -281,9 +283,11 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - medium
      - The latch bench runs the real clock path (pa_drv, pa_drv_out, pa_sw, the divider) and a
        class-E drain whose mean stays at VD, and finds the trip with a servo over 48 decisions.
-     - latch, schematic latch, CI run of commit aab03e3: sigma 10.94 mV over 40 samples at tt,
-       offset_mean -52.1, -63.7, -51.7 and +1.7 mV at tt, ss_hot, ss_cold and ff_cold
-       (pending, ``doc/notes/latch_servo_trip.rst``).
+     - latch, schematic latch: offset_mean -5.0 mV at tt (run ``build/latch_runs/lt7``), +4.0, +2.1 and -6.7 mV at ss_hot,
+       ss_cold and ff_cold (run ``build/latch_runs/lt6``), row met; sigma 5.31 mV over the first 20 of
+       40 samples at tt (run ``build/latch_runs/lt5mc``, stopped at 20). With the latch this
+       replaced, the CI run of commit aab03e3 gave 10.94 mV and -52.1 to +1.7 mV
+       (``doc/notes/latch_servo_trip.rst``).
    * - T8
      - The switch gate exceeds 1.98 V at ff_cold.
      - medium
@@ -325,8 +329,9 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - high
      - One hold per CLK_CAL period fired from the hold edge; pa_cal samples on the opposite edge.
        Both sides are built: REQ = CLK_CAL and LAT_EN arms the hold through a flop clocked from
-       TAP, and the StrongARM fires from the hold edge, never from a divider edge.
-     - Logic bench; cal at tt with the built latch, extracted (run ``build/latch_runs/cal_tt``: code 5, trim 1).
+       TAP, and the StrongARM fires from the lock edge, never from a divider edge.
+     - Logic bench; cal at the four corners with the built latch, extracted core (run
+       ``build/latch_runs/cal2``: done at 327 to 328 ns at every corner).
        The decision time for a 1 mV input at ss_cold is not yet measured (pending
        ``dec_synchroniser``).
    * - U2

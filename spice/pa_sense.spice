@@ -1,15 +1,16 @@
 .subckt pa_sense DRAIN SNS REF VSS
 
 * drain divider
-* k = Ctop/(Ctop + Cbot + Cin) is 0.41 to 0.44 over the corners with about 50 fF of latch
-* input on SNS; Cbot is trimmed so that the reference error referred to the drain stays within
-* one LSB at every corner
+* k = Ctop/(Ctop + Cbot + Cin) must match REF's tap, 1 - k = 11/20, with the latch's switches and
+* input pair on SNS. Cbot is set by the latch's trip on a class-E drain: at 7.05 um the 10/0.5 um
+* input pair left k near 0.47 and the trip 18 to 27 mV above zero drain; at 7.45 um the trip
+* is within 7 mV of zero drain at every corner in the latch bench
 xct SNS DRAIN sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xcb SNS VSS sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+xcb SNS VSS sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 
 * dummy divider, so REF matches SNS and the latch kickback stays common mode
 xcdt REF VSS sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
-xcdb REF VSS sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+xcdb REF VSS sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 
 * drain mean, 50 ns
 xrf DRAIN mean VSS sky130_fd_pr__res_high_po_0p35 l=50

@@ -21,3 +21,10 @@ Fix
    ss_hot, -12.8 at ss_cold and -0.8 at ff_cold (run ``build/latch_runs/ap7``). The slow corners
    stay outside the row's 5 ps; the attempts are listed with the row ``lead`` in the pending
    list.
+
+   Later, with the hold stack moved out of the timed path (the switches' gate is REP inverted by
+   one strong stage, see the note on the servo trip), the replica's first stage is a 1.25 um
+   nfet with no capacitor on its output and the second a 9.6 um pfet, and the sample leads the
+   gate's 10 % crossing by +2.5 ps at tt, -1.0 at ss_hot, +0.7 at ss_cold and -3.4 at ff_cold
+   (aperture bench with the drain starting at its supply, run ``build/latch_runs/ap8``,
+   schematic latch).

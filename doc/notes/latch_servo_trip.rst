@@ -8,23 +8,28 @@ Symptom
    drain.
 
 What was run
-   A standalone run of the same deck at tt with the drain held at -52 mV (no servo, 40 ns,
-   schematic, not kept): the held
-   difference followed SNS - REF within 1.4 mV, SNS - REF drifted from -22.5 to -28.6 mV over
-   the 40 ns, and every decision read negative. At the StrongARM's tail edge both hold nodes
-   rose by 0.4 V, and a 30 mV input took about 1 ns to resolve.
+   The same deck at tt with the hold nodes, SNS, REF and TRK written out (standalone run,
+   schematic, not kept). At the trip (drain -42 mV at turn-on) the held difference at the
+   decision was 0 +- 0.2 mV while SNS - REF at the gate's 10 % crossing was -30.5 mV: the
+   comparator itself was balanced, and the hold had read SNS 30 mV high.
 
 Cause
-   Not established. The drift points at the sense bias (100 kohm into SNS and REF, 25 to 50 ns)
-   taking the hold's charge back each period, and the slow resolution at the kick on the 70 fF
-   hold nodes; neither is yet separated by a bench. One candidate, not yet simulated: EV_B
-   rises only three inverters after TRK has reopened the switches, so the hold nodes, still
-   kicked up and carrying the decided side's part of the StrongARM's coupling, are reconnected
-   to SNS and REF and leave a decision-dependent charge there each period, which the 25 ns bias
-   keeps for several decisions. Resetting the StrongARM from ARM's fall, before TRK rises, would
-   let the kick reverse while the hold nodes are still isolated.
+   The hold node lagged SNS through the drain's fall: by -145 mV at the peak, +295 mV 60 ps
+   before turn-on and +80 mV 20 ps before it. The class-E drain is still curving into its zero
+   there (about 0.29 mV/ps^2 at tt, so 10 ps of effective lag reads about 30 mV high at the
+   drain), and the lag had two sources. TRK, the switches' gate, was held high only by a weak
+   keeper while armed, and the switches' gate coupling from SNS's 0.85 V swing pulled it from
+   1.98 V down to 1.51 V during the fall, so the 4 um switches tracked with about 1 V of drive
+   into the 70 fF input pair. And TRK itself fell through a two-high stack, taking about 20 ps.
+   The earlier candidate (the StrongARM's reset after the switches reopen) was not the cause:
+   with the drain held at fixed levels the decisions followed the held difference's sign.
 
 Fix
-   None yet; the row offset_mean stays in the pending list with this figure. The first version
-   of this bench added the servo's level to the whole drain, which moved the drain mean with it;
-   the level is now applied at turn-on with the waveform scaled so that the mean stays fixed.
+   The switches' gate (SMP) is REP inverted by one strong stage, driven hard at both levels, and
+   the hold is locked by cutting SMP's pull-up rather than by a stack in the timed path; the
+   switches are 10 um and the input pair 10/0.5 um, for about 6 ps of tracking lag. The smaller
+   hold raised the sense ratio, so pa_sense's Cbot went from 7.05 to 7.45 um (with 7.05 um the
+   trip sat 18 to 27 mV above zero drain at the four corners, standalone runs, not kept). The
+   latch bench now gives -5.0 mV at tt (run ``build/latch_runs/lt7``), +4.0, +2.1 and -6.7 mV at
+   ss_hot, ss_cold and ff_cold (run ``build/latch_runs/lt6``), and the aperture bench +2.5,
+   -1.0, +0.7 and -3.4 ps (run ``build/latch_runs/ap8``), all schematic latch.
