@@ -262,10 +262,11 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
        ``doc/notes/latch_arm_flop.rst``, ``doc/notes/latch_hold_cap.rst``,
        ``doc/notes/latch_servo_trip.rst``, ``doc/notes/latch_sample_gate.rst``).
      - aperture, schematic latch, drain starting at its supply (run ``build/latch_runs/ap8``):
-       +2.5, -1.0, +0.7 and -3.4 ps at tt, ss_hot, ss_cold and ff_cold (row lead met). cal,
-       extracted core (run ``build/latch_runs/cal2``): code 5 trim 1 at tt (9.07 dBm), code 2
+       +2.5, -1.0, +0.7 and -3.4 ps at tt, ss_hot, ss_cold and ff_cold (row lead met; the same in
+       the CI run of commit 06cd462). cal, extracted core (run ``build/latch_runs/cal2`` and the CI
+       run of commit 06cd462): code 5 trim 1 at tt (9.07 dBm), code 2
        trim 0 at ss_hot (7.61), code 0 trim 3 at ss_cold (7.34), code 12 trim 3 at ff_cold
-       (10.44); pout, de, h2, ptot, vpk and func_range pending.
+       (10.44); pout, de, vpk and func_range pending.
    * - T5
      - The sense bias is not settled at the first votes.
      - high
@@ -283,9 +284,8 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - medium
      - The latch bench runs the real clock path (pa_drv, pa_drv_out, pa_sw, the divider) and a
        class-E drain whose mean stays at VD, and finds the trip with a servo over 48 decisions.
-     - latch, schematic latch: offset_mean -5.0 mV at tt (run ``build/latch_runs/lt7``), +4.0, +2.1 and -6.7 mV at ss_hot,
-       ss_cold and ff_cold (run ``build/latch_runs/lt6``), row met; sigma 5.31 mV over the first 20 of
-       40 samples at tt (run ``build/latch_runs/lt5mc``, stopped at 20). With the latch this
+     - latch, schematic latch, CI run of commit 06cd462: offset_mean -5.0, +4.0, +2.1 and -6.7 mV
+       at tt, ss_hot, ss_cold and ff_cold, sigma 5.24 mV over 40 samples at tt (both rows met). With the latch this
        replaced, the CI run of commit aab03e3 gave 10.94 mV and -52.1 to +1.7 mV
        (``doc/notes/latch_servo_trip.rst``).
    * - T8

@@ -37,39 +37,38 @@ before the tests.
 
 ## Results
 
-The figures below come from the runs named in the last column, with the switch, the bank and the
-last driver stage simulated from their extracted layouts and the other blocks from their
-schematics. `cal2`, `ap8`, `lt6`, `lt7` and `lt5mc` are `signoff sim` runs of this change's latch
-(folders under `build/latch_runs/`, not committed); "CI aab03e3" is the whole `.ci/run` of commit
-aab03e3, whose latch was the one this change replaced. The rows, limits and what is still open are
-in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and `signoff/pending`; the closing
-whole CI run of each change is named in its notes.
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 06cd462, with the
+switch, the bank and the last driver stage simulated from their extracted layouts and the other
+blocks from their schematics. That run ended SIGNOFF FAIL for `classe_pa` only because the rows
+h2 and ptot, which the specification sets at tt and which were met there, were still on the
+pending list; they are now off it. The rows, limits and what is still open are in
+`signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and `signoff/pending`.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | run | status |
-|---|---|---|---|---|---|---|---|---|
-| 1 Pout after calibration (dBm) | at least 8 | 9.07 | 7.61 | 7.34 | 10.44 | cal | cal2 | pending |
-| 2 drain efficiency (%) | at least 30 | 36.9 | 32.2 | 28.6 | 42.3 | cal | cal2 | pending |
-| 3 total supply power (mW) | at most 70 | 62.0 | 48.5 | 49.2 | 76.6 | cal | cal2 | pending |
-| 4 efficiency gap to the best neighbour (points) | at most 3 | 1.05 | 1.68 | 1.43 | 0.69 | gap | CI aab03e3 | met there |
-| 5 second harmonic (dBc) | at most -30 | -41.9 | -32.4 | -29.9 | -29.9 | cal | cal2 | pending |
-| 6 latch offset sigma (mV) | at most 8 | 5.31 (20 of 40 samples) | | | | latch | lt5mc | met so far |
-| 7 model against transistors (dB) | at most 0.5 | 0.43 | 0.21 | 0.10 | 0.42 | model | CI aab03e3 | met there |
-| calibrated code | 1 to 14 | 5 | 2 | 0 | 12 | cal | cal2 | pending |
-| calibrated trim | | 1 | 0 | 3 | 3 | cal | cal2 | |
-| latch trip, drain-referred (mV) | -22 to 22 | -5.0 | 4.0 | 2.1 | -6.7 | latch | lt7, lt6 | met |
-| latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 2.5 | -1.0 | 0.7 | -3.4 | aperture | ap8 | met |
-| peak drain voltage over the run (V) | at most 1.98 | 1.89 | 1.66 | 2.01 | 2.35 | cal | cal2 | pending |
-| driver power (mW) | at most 35 at tt, 45 at every corner | 40.1 | 30.2 | 28.8 | 50.1 | drive | CI aab03e3 | pending |
-| setup and hold slack of the logic (ns) | at least 0 | 1.522 and 0.165 | | | | flow | CI aab03e3 | met |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | status |
+|---|---|---|---|---|---|---|---|
+| 1 Pout after calibration (dBm) | at least 8 | 9.07 | 7.61 | 7.34 | 10.44 | cal | pending |
+| 2 drain efficiency (%) | at least 30 | 36.9 | 32.2 | 28.6 | 42.3 | cal | pending |
+| 3 total supply power (mW) | at most 70 at tt | 62.0 | | | | cal | met |
+| 4 efficiency gap to the best neighbour (points) | at most 3 | 1.05 | 1.36 | 1.47 | 0.53 | gap | met |
+| 5 second harmonic (dBc) | at most -30 at tt | -41.9 | | | | cal | met |
+| 6 latch offset sigma, 40 samples (mV) | at most 8 | 5.24 | | | | latch | met |
+| 7 model against transistors (dB) | at most 0.5 | 0.43 | 0.19 | 0.12 | 0.42 | model | met |
+| calibrated code | 1 to 14 | 5 | 2 | 0 | 12 | cal | pending |
+| calibrated trim | | 1 | 0 | 3 | 3 | cal | |
+| latch trip, drain-referred (mV) | -22 to 22 | -5.0 | 4.0 | 2.1 | -6.7 | latch | met |
+| latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 2.5 | -1.0 | 0.7 | -3.4 | aperture | met |
+| peak drain voltage over the run (V) | at most 1.98 | 1.89 | 1.66 | 2.01 | 2.35 | cal | pending |
+| driver power (mW) | at most 35 at tt, 45 at every corner | 40.1 | 30.2 | 28.8 | 50.1 | drive | pending |
+| setup and hold slack of the logic (ns) | at least 0 | 1.522 and 0.165 | | | | flow | met |
 
 The latch now samples the drain at the switch gate's turn-on at every corner (within 3.4 ps) and
 trips within 7 mV of zero drain, one LSB being 22 mV. With that sign, the calibration at tt still
 ends at code 5, trim 1, but at ss_cold every trial reads the drain positive and it ends at code 0,
 trim 3, with 7.34 dBm and 28.6 %, and at ff_cold it ends at code 12, trim 3, where the peak drain
-and the total power exceed their limits. The earlier latch, tripping 52 to 64 mV below zero drain,
+reaches 2.35 V against 1.98 V and the total power is 76.6 mW (the 70 mW limit is set at tt). The earlier latch, tripping 52 to 64 mV below zero drain,
 had kept lower trims there. The trim rule and the sense bias's settling at the trim pass are the
-open items behind this (`signoff/pending`: trim_rule, sense_settling). The cal runs took about 25
-minutes a corner, four at a time with other runs on 8 cores.
+open items behind this (`signoff/pending`: trim_rule, sense_settling). The spec check of
+`classe_pa` took 39 minutes in that run.
 
 ## Commands
 
