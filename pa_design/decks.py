@@ -1,5 +1,3 @@
-"""Decks that command benches write for themselves around the sign-off's header and cells, and their runs."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""The stage's design point: load, tank, Pi, trap, load trim, switch and C1 bank, built into a network for any case."""
-
 import math
 from dataclasses import dataclass, replace
 

@@ -1,5 +1,3 @@
-"""Pi match (shunt La, series Cm, shunt Lb) with Q-limited inductors, and a 2f0 trap at node a or across the load."""
-
 import math
 from dataclasses import dataclass
 

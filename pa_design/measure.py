@@ -1,5 +1,3 @@
-"""Figures of a transient run: harmonics over whole carrier periods, mean supply power, drain efficiency."""
-
 import argparse
 import math
 import sys

@@ -1,5 +1,3 @@
-"""Writes the output network (choke, tank, Pi and trap) of the design point as a SPICE subcircuit."""
-
 import math
 import sys
 

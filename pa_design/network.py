@@ -1,10 +1,7 @@
-"""Periodic steady state of the class-E stage with a switch (Ron, Roff, or a sampled conductance) and lossy lumped parts.
-
-State: choke current, C1 voltage, tank current, C2 voltage, La current, Cm voltage, Lb current,
-trap current, trap capacitor voltage, and a constant 1 so that the supply enters the exponentials.
-With no ESR on C1 the drain voltage is C1's; with one, the drain node has no capacitance of its own
-and its voltage is a fixed combination of the states.
-"""
+# State: choke current, C1 voltage, tank current, C2 voltage, La current, Cm voltage, Lb current,
+# trap current, trap capacitor voltage, and a constant 1 so that the supply enters the exponentials.
+# With no ESR on C1 the drain voltage is C1's; with one, the drain node has no capacitance of its own
+# and its voltage is a fixed combination of the states.
 
 import math
 from dataclasses import dataclass, replace

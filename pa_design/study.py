@@ -1,5 +1,3 @@
-"""Sizing study: every candidate point at every case, calibrated by the calibration's own trim and C1 rule."""
-
 import concurrent.futures
 import itertools
 import math

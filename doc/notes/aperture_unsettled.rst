@@ -14,6 +14,6 @@ Cause
 
 Fix
    The deck's drain starts at the drain supply, as the latch bench's does, so that the sense
-   network starts settled and SNS is at its working level at every hold. The lead figures of
+   network starts settled and SNS is at its working level at every hold. The sampling-instant figures of
    runs made before this change (build/latch_runs/ap5 to ap7) are not comparable with later
    ones.
