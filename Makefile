@@ -75,9 +75,9 @@ plots: rtl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := pa_sw pa_bank pa_drv_out
 
-# the switch and the last driver stage are simulated from the project's own extraction, with
-# their fingers summed (and the switch's strap estimate); the bank from signoff's
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/pa_sw.extracted.spice $(BUILD)/layout/pa_drv_out.extracted.spice
+# every drawn block is simulated from the project's own extraction, with its fingers summed
+# (and the switch's strap estimate)
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%.extracted.spice)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl spice/%.spice
 	mkdir -p $(dir $@)

@@ -1,5 +1,6 @@
 pa: whole core at a forced code, 40 ns
 .include $ROOT/benches/stage.inc
+.include $ROOT/benches/turn_on.inc
 .param code=8 trim=1 t_en=3n
 
 * forced code and trim through kit buffers
@@ -24,19 +25,31 @@ xcore rf_in en b0 b1 b2 b3 t0 t1 lat_en dec clk_cal drain node_a out vd vdd 0 pa
 xldec dec 0 0 vdd vdd dec_load sky130_fd_sc_hd__buf_2
 xlclk clk_cal 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_1
 
-.save v(out) v(drain) v(xcore.gate) v(vdd) i(vdrain) i(vdd)
+.save v(out) v(drain) v(xcore.gate) v(vdd) i(vdrain) i(vdd) i(vth_drain)
 .tran 1p 40n 0 2p
 
 .control
+* the switch's threshold from a DC sweep of its copy, before the transient
+let vdd_level = @vth_gate[dc]
+dc vth_gate 0 2 5m
+let ith = -i(vth_drain)
+meas dc ion find ith at=$&vdd_level
+let ith_on = 0.01*ion
+meas dc vth_sw when ith=$&ith_on
+set vth = "$&vth_sw"
 run
 meas tran vpk_v max v(drain)
-* on-fraction at the switch threshold (1 mA, tt)
-meas tran t_on when v(xcore.gate)=0.67 rise=last
-meas tran t_off when v(xcore.gate)=0.67 fall=last
-* the gate's rising edge kicks the drain up through Cgd, so the turn-on drain voltage
-* is taken where the gate starts to rise, at 10 % of VDD
-let gate_start = 0.1 * v(vdd)[length(v(vdd)) - 1]
-meas tran v_on find v(drain) when v(xcore.gate)=$&gate_start rise=last
+* the gate's extremes over the whole run
+meas tran gate_peak_v max v(xcore.gate)
+meas tran gate_min_v min v(xcore.gate)
+* on-fraction and the drain's voltage at turn-on, both at the switch's threshold
+meas tran t_on when v(xcore.gate)=$vth rise=last
+meas tran t_off when v(xcore.gate)=$vth fall=last
+meas tran v_on find v(drain) when v(xcore.gate)=$vth rise=last
+* the drain's slope at turn-on tells the branch: falling there (negative) when C1 is on the
+* rising branch of v_on against C1, rising again when the drain passed its minimum too early
+let drain_slope = deriv(v(drain))
+meas tran slope_on find drain_slope when v(xcore.gate)=$vth rise=last
 let idrain = -i(vdrain)
 let isupply = -i(vdd)
 wrdata pa.dat v(out) idrain isupply
@@ -46,6 +59,8 @@ if on_time < 0
 end
 let on_fraction = on_time * 2.44e9
 let v_on_mv = 1000 * v_on
-print on_fraction v_on_mv
+let vth_sw_v = $vth
+let slope_on_mv_ps = slope_on * 1e-9
+print on_fraction v_on_mv vth_sw_v slope_on_mv_ps
 .endc
 .end

@@ -217,4 +217,5 @@ set spine_x1 [expr {-2.0 - 6 * 1.5}]
 label_port VSS metal3 $spine_x1 [expr {$top_line - 1}] [expr {$spine_x1 + $spine_w}] $top_line 8
 
 finish pa_bank
+write_extracted pa_bank {} "layout/pa_bank.tcl"
 quit -noprompt

@@ -29,12 +29,24 @@ adrive [b3_d b2_d b1_d b0_d t1_d t0_d lat_en_d done_d] [b3_a b2_a b1_a b0_a t1_a
 .model pa_ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * output buffers
-xbuf_b3 b3_a VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_2
-xbuf_b2 b2_a VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_2
-xbuf_b1 b1_a VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_2
-xbuf_b0 b0_a VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_2
-xbuf_t1 t1_a VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_2
-xbuf_t0 t0_a VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_2
+xbits b3_a b2_a b1_a b0_a t1_a t0_a B3 B2 B1 B0 T1 T0 VDD VSS pa_ctrl_bits
 xbuf_lat lat_en_a VSS VSS VDD VDD LAT_EN sky130_fd_sc_hd__buf_2
 xbuf_done done_a VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
+.ends
+
+.subckt pa_ctrl_bits B3_IN B2_IN B1_IN B0_IN T1_IN T0_IN B3 B2 B1 B0 T1 T0 VDD VSS
+* one buf_16 for every two bank units (one for B0) and for every trim section, so that each bit
+* reaches 90 % of VDD within 0.5 ns at ss_cold; a buf_2 on B3's eight units took 2 to 3 ns and
+* left the bank at a low code through a step
+xbuf_b3a B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
+xbuf_b3b B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
+xbuf_b3c B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
+xbuf_b3d B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
+xbuf_b2a B2_IN VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_16
+xbuf_b2b B2_IN VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_16
+xbuf_b1 B1_IN VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_16
+xbuf_b0 B0_IN VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_16
+xbuf_t1a T1_IN VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_16
+xbuf_t1b T1_IN VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_16
+xbuf_t0 T0_IN VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_16
 .ends
