@@ -64,11 +64,11 @@ flow:
 	bash flow/run.sh
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: rtl
+crossings: rtl layout $(VENV)
 	signoff sim benches/crossings.toml drive ctrl latch pa -j 3 --out $(BUILD)/crossings
 
 # datasheet curve: forced-code sweep at tt
-plots: rtl
+plots: rtl layout $(VENV)
 	$(PYTHON) doc/plots/code_sweep.py doc/plots/code_sweep_tt.png $(BUILD)/plots
 
 # drawn blocks from the kit's device generators, with pa_sw's own extracted netlist

@@ -46,6 +46,9 @@ meas tran gate_min_v min v(xcore.gate)
 meas tran t_on when v(xcore.gate)=$vth rise=last
 meas tran t_off when v(xcore.gate)=$vth fall=last
 meas tran v_on find v(drain) when v(xcore.gate)=$vth rise=last
+* and where the gate starts to rise (a tenth of VDD), the sign path's hold instant
+let gate_start = v(vdd)[length(v(vdd)) - 1] / 10
+meas tran v_start find v(drain) when v(xcore.gate)=$&gate_start rise=last
 * the drain's slope at turn-on tells the branch: falling there (negative) when C1 is on the
 * rising branch of v_on against C1, rising again when the drain passed its minimum too early
 let drain_slope = deriv(v(drain))
@@ -59,8 +62,9 @@ if on_time < 0
 end
 let on_fraction = on_time * 2.44e9
 let v_on_mv = 1000 * v_on
+let v_start_mv = 1000 * v_start
 let vth_sw_v = $vth
 let slope_on_mv_ps = slope_on * 1e-9
-print on_fraction v_on_mv vth_sw_v slope_on_mv_ps
+print on_fraction v_on_mv v_start_mv vth_sw_v slope_on_mv_ps
 .endc
 .end

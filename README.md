@@ -89,8 +89,8 @@ open items behind this (`signoff/pending`: trim_rule, sense_settling). The spec 
 and calls `make test`.
 
 The project needs the sign-off command `signoff`, with ngspice, Icarus Verilog (and ngspice's
-ivlng co-simulation library), Yosys and OpenROAD as installed on the machine, and the SKY130 PDK
-under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+ivlng co-simulation library), Magic (the drawn blocks and their extraction), Yosys and OpenROAD as
+installed on the machine, and the SKY130 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Layout of the repository
