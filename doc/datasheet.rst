@@ -4,10 +4,11 @@ kaw-classe-trimmed-pa datasheet
 The IP is a single-ended class-E power amplifier for 2.44 GHz on SKY130. A thin-oxide nfet_01v8
 switch, 1.5 mm wide, is driven by tapered CMOS inverters from the 1.8 V supply and runs from a
 0.5 V drain supply. The shunt capacitance C1 is the switch's own drain capacitance, a fixed MIM
-capacitor and a 4-bit binary MIM bank. At start-up a first pass sets a 2-bit trim of the Pi's series
-capacitor Cm, then a SAR sets the bank code so that the drain is at 0 V when the switch's gate
-starts to rise. Each figure names its run and whether it comes from the schematic, the extracted
-layout of the drawn blocks (pa_sw, pa_bank, pa_drv_out) or the model.
+capacitor and a 4-bit binary MIM bank. At start-up a SAR sets the bank code so that the drain is at
+0 V when the switch's gate starts to rise. It runs at up to three settings of a 2-bit trim of the
+Pi's series capacitor Cm, and the lowest trim at which the code falls inside the bank is kept.
+Each figure names its run and whether it comes from the schematic, the extracted layout of the
+drawn blocks (pa_sw, pa_bank, pa_drv_out) or the model.
 
 Changes from the published stage
 --------------------------------
@@ -122,11 +123,39 @@ Operating sequence
 1. Start the carrier at RF_IN.
 2. Raise EN. VD may be up already or rise after EN.
 3. Once VD has settled, release rst_n and raise start. The SAR reads the drain's sign only, so a
-   calibration run while VD is still rising decides on offsets. After 8 cycles of CLK_CAL a trim
-   pass holds the code at 3 and finds the smallest trim at which the drain is below 0 V at
-   turn-on. The SAR then tries each code bit from the MSB. Each trial waits 2 cycles, takes 3
-   decisions on the falling edge of CLK_CAL and keeps the bit on a majority of "drain below 0 V".
-   done rises and lat_en falls 47 cycles after start (about 308 ns at tt).
+   calibration run while VD is still rising decides on offsets. The logic sets trim 0, waits
+   8 cycles of CLK_CAL for the sense bias, then tries each code bit from the MSB. Each trial sets
+   its new bit one cycle before it clears the old one, lets the bank settle for 2 cycles and keeps
+   the bit on a majority of 3 decisions of "drain below 0 V", each read on the rising edge of
+   CLK_CAL after its hold. A SAR has found the crossing when it ends at a code from 1 to 14, and
+   the trims follow the table below. The trim and the code never change on the same cycle. done
+   rises and lat_en falls 37 cycles after start when one SAR is run and at most 91 cycles
+   (597 ns) after start when three are run (logic bench).
+
+   .. list-table:: Trim search
+      :header-rows: 1
+
+      * - SAR at trim
+        - ends at 1 to 14
+        - ends at 0
+        - ends at 15
+      * - 0
+        - done
+        - SAR at trim 2
+        - done
+      * - 2
+        - SAR at trim 1
+        - SAR at trim 3
+        - SAR at trim 1
+      * - 1
+        - done
+        - done, or trim 2's code if trim 2 ended inside the bank
+        - done, or trim 2's code if trim 2 ended inside the bank
+      * - 3
+        - done
+        - done
+        - done
+
 4. To stop, bring VD to 0.2 V or below with the carrier running, then lower EN. The carrier may
    stop only while EN is low.
 

@@ -14,11 +14,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 $outputs
 
 # dec
-# the latch arms its hold on the rising edge, decides within about 1 ns and keeps dec
-# until its next decision, and pa_cal takes dec on the falling edge. the 1.5 ns budget
-# also covers the wait for the next turn-on after the edge (one carrier period, 0.41 ns).
-set_input_delay -max 1.5 -clock clk [get_ports dec]
-set_input_delay -min 0 -clock clk [get_ports dec]
+# the latch holds at the first turn-on after the rising edge (within one carrier period,
+# 0.41 ns), resolves a 1 mV input in 2.3 ns at ss_cold and keeps dec until at least 40 ps
+# after the next rising edge, where pa_cal takes it.
+set_input_delay -max 2.8 -clock clk [get_ports dec]
+set_input_delay -min 0.04 -clock clk [get_ports dec]
 
 # rst_n and start enter through their own synchronisers
 set_false_path -from [get_ports {rst_n start}]

@@ -1,6 +1,5 @@
 module pa_cal #(
-    parameter int unsigned WAIT_CYCLES = 8,
-    parameter logic [3:0]  PROBE_CODE  = 4'd3
+    parameter int unsigned WAIT_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,8 +16,8 @@ module pa_cal #(
 
   localparam logic [2:0] IDLE   = 3'd0;
   localparam logic [2:0] WAIT   = 3'd1;
-  localparam logic [2:0] TRIM   = 3'd2;
-  localparam logic [2:0] SEARCH = 3'd3;
+  localparam logic [2:0] MOVE   = 3'd2;
+  localparam logic [2:0] TRIAL  = 3'd3;
   localparam logic [2:0] FINISH = 3'd4;
 
   localparam int unsigned COUNT_BITS = $clog2(WAIT_CYCLES > 6 ? WAIT_CYCLES : 6);
@@ -44,87 +43,161 @@ module pa_cal #(
   assign start_edge = start_sync[1] & ~start_sync[2];
 
   // comparator sample
-  // the latch decides about 1 ns after the rising edge and holds dec, so dec is taken on
-  // the falling edge, then passed to the rising edge by a second flop to keep the vote
-  // logic off the half-period path
-  logic dec_fall;
+  // dec is taken on the rising edge after the hold, not on the falling edge, because a 1 mV
+  // input takes 2.3 ns to resolve at ss_cold. the latch keeps dec until its next hold.
   logic dec_sample;
-
-  always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) dec_fall <= 1'b0;
-    else          dec_fall <= dec;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) dec_sample <= 1'b0;
-    else          dec_sample <= dec_fall;
+    else          dec_sample <= dec;
 
-  // successive approximation, first on the load trim, then on C1
-  // each trial takes 6 cycles: 2 to settle, 3 dec samples, 1 to decide
+  // trial step
+  // a trial takes 6 cycles. the next bit is set on count 4 and the tested bit cleared on
+  // count 5, so the bank never passes below both trial words. the holds that vote fall on
+  // counts 1 to 3, at least 2 periods after the last change of the bank.
   logic [COUNT_BITS-1:0] count;
   logic [2:0] state;
   logic [1:0] votes;
   logic [3:0] bit_sel;
-  logic [1:0] trim_sar;
-  logic [3:0] trial;
-  logic [3:0] kept;
-  logic [3:0] sar;
+  logic [3:0] code_reg;
+  logic [1:0] trim_reg;
+  logic [1:0] target_trim;
+  logic [3:0] decided;
   logic       majority_high;
+  logic       crossing;
 
   assign majority_high = ({1'b0, votes} + {2'b00, dec_sample}) >= 3'd2;
+  assign decided       = majority_high ? (code_reg & ~bit_sel) : code_reg;
+
+  // a SAR ends at 0 only when every trial read the drain positive and at 15 only when every
+  // trial read it negative, so the final code alone tells whether the crossing was found
+  assign crossing = decided != 4'd0 && decided != 4'd15;
+
+  // search order over the trims
+  // trim 0 first. a SAR ending at 0 moves on to trim 2, and from there to trim 3 on 0 again or
+  // to trim 1 otherwise. a crossing found at trim 2 is saved and restored if trim 1 has none.
+  logic       searching;
+  logic       restore;
+  logic [1:0] next_trim;
+
+  logic       saved_valid;
+  logic [1:0] saved_trim;
+  logic [3:0] saved_code;
+
+  logic       finishing;
+  logic [3:0] move_word;
+
+  always_comb begin
+    searching = 1'b0;
+    next_trim = trim_reg;
+    case (trim_reg)
+      2'd0: begin
+        searching = decided == 4'd0;
+        next_trim = 2'd2;
+      end
+      2'd2: begin
+        searching = 1'b1;
+        next_trim = (decided == 4'd0) ? 2'd3 : 2'd1;
+      end
+      default: ;
+    endcase
+  end
+
+  assign restore   = !searching && !crossing && saved_valid;
+  assign move_word = finishing ? saved_code : 4'b1000;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state    <= IDLE;
-      count    <= '0;
-      votes    <= 2'd0;
-      bit_sel  <= 4'b0010;
-      trim_sar <= 2'b10;
-      sar      <= 4'b1000;
-      lat_en   <= 1'b0;
-      done     <= 1'b0;
+      state       <= IDLE;
+      count       <= '0;
+      votes       <= 2'd0;
+      bit_sel     <= 4'b1000;
+      code_reg    <= 4'b1000;
+      trim_reg    <= 2'd1;
+      target_trim <= 2'd1;
+      saved_valid <= 1'b0;
+      saved_trim  <= 2'd0;
+      saved_code  <= 4'd0;
+      finishing   <= 1'b0;
+      lat_en      <= 1'b0;
+      done        <= 1'b0;
     end else if (start_edge) begin
-      state    <= WAIT;
-      count    <= '0;
-      votes    <= 2'd0;
-      bit_sel  <= 4'b0010;
-      trim_sar <= 2'b10;
-      sar      <= PROBE_CODE;
-      lat_en   <= 1'b1;
-      done     <= 1'b0;
+      state       <= WAIT;
+      count       <= '0;
+      votes       <= 2'd0;
+      bit_sel     <= 4'b1000;
+      target_trim <= 2'd0;
+      saved_valid <= 1'b0;
+      finishing   <= 1'b0;
+      lat_en      <= 1'b1;
+      done        <= 1'b0;
     end else begin
       case (state)
         WAIT: begin
           count <= count + 1'b1;
           if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
-            state <= TRIM;
+            state <= MOVE;
             count <= '0;
           end
         end
 
-        TRIM, SEARCH: begin
+        // code first, make before break, then the trim
+        // the trim follows the code so that no cycle holds a new trim with the last SAR's
+        // code (0 after an all-positive SAR, the highest peak at any trim), and a step that
+        // flips both trim bits clears a bit first, so it passes through a smaller Cm
+        MOVE: begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(0)) begin
+            code_reg <= code_reg | move_word;
+          end else if (count == COUNT_BITS'(1)) begin
+            code_reg <= move_word;
+          end else if ((trim_reg ^ target_trim) == 2'b11) begin
+            trim_reg <= {1'b0, trim_reg[1] ? trim_reg[0] : ~trim_reg[0]};
+          end else begin
+            trim_reg <= target_trim;
+            count    <= '0;
+            if (finishing) begin
+              state  <= FINISH;
+              lat_en <= 1'b0;
+              done   <= 1'b1;
+            end else begin
+              state   <= TRIAL;
+              bit_sel <= 4'b1000;
+            end
+          end
+        end
+
+        TRIAL: begin
           count <= count + 1'b1;
           if (count == COUNT_BITS'(3) || count == COUNT_BITS'(4))
             votes <= votes + {1'b0, dec_sample};
+          if (count == COUNT_BITS'(4))
+            code_reg <= code_reg | (bit_sel >> 1);
           if (count == COUNT_BITS'(5)) begin
             count <= '0;
             votes <= 2'd0;
-            if (state == TRIM) begin
-              trim_sar <= kept[1:0];
-              if (bit_sel[0]) begin
-                state   <= SEARCH;
-                bit_sel <= 4'b1000;
-                sar     <= 4'b1000;
-              end else begin
-                bit_sel <= bit_sel >> 1;
-              end
+            if (!bit_sel[0]) begin
+              code_reg <= decided;
+              bit_sel  <= bit_sel >> 1;
             end else begin
-              sar <= kept;
-              if (bit_sel[0]) begin
-                state  <= FINISH;
-                lat_en <= 1'b0;
-                done   <= 1'b1;
+              // end of a SAR
+              if (crossing) begin
+                saved_valid <= 1'b1;
+                saved_trim  <= trim_reg;
+                saved_code  <= decided;
+              end
+              if (searching) begin
+                state       <= MOVE;
+                target_trim <= next_trim;
+              end else if (restore) begin
+                state       <= MOVE;
+                target_trim <= saved_trim;
+                finishing   <= 1'b1;
               end else begin
-                bit_sel <= bit_sel >> 1;
+                state    <= FINISH;
+                code_reg <= decided;
+                lat_en   <= 1'b0;
+                done     <= 1'b1;
               end
             end
           end
@@ -134,14 +207,8 @@ module pa_cal #(
       endcase
     end
 
-  // trial word: clear the bit under test on "drain positive", set the next one
-  assign trial = (state == TRIM) ? {2'b00, trim_sar} : sar;
-  assign kept  = (majority_high ? (trial & ~bit_sel) : trial) | (bit_sel >> 1);
-
   // outputs and override
-  // trim is the complement of its search register, so the drain's turn-on voltage
-  // rises with the register in both passes
-  assign code = ovr_en ? ovr_code : sar;
-  assign trim = ovr_en ? ovr_trim : ~trim_sar;
+  assign code = ovr_en ? ovr_code : code_reg;
+  assign trim = ovr_en ? ovr_trim : trim_reg;
 
 endmodule

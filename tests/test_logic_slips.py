@@ -15,6 +15,8 @@ SLIPS = [
     "lat_en_early.patch",
     "reset_sync_removed.patch",
     "vote_threshold.patch",
+    "clear_before_set.patch",
+    "trim_code_together.patch",
 ]
 
 

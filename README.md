@@ -5,9 +5,9 @@ ISM radio on SKY130. A thin-oxide nfet_01v8 switch runs from a 0.5 V drain suppl
 drain voltage stays under 1.98 V. Its shunt capacitance C1 is trimmed at start-up by a 4-bit SAR:
 a capacitive divider, a track-and-hold released by a replica of the last driver stages and a
 PMOS-input StrongARM read the sign of the drain voltage at the switch's turn-on, once a CLK_CAL
-period, and the SAR sets the MIM bank code so that the switch turns on at zero drain voltage (ZVS). A
-first pass sets a 2-bit trim of the Pi's series capacitor Cm, which restores the load's X/R over
-the MIM spread.
+period, and the SAR sets the MIM bank code so that the switch turns on at zero drain voltage (ZVS). It
+runs at up to three settings of a 2-bit trim of the Pi's series capacitor Cm, which restores the
+load's X/R over the MIM spread, and keeps the lowest trim at which the code falls inside the bank.
 
 ```
             VDD (1.62-1.98 V)                              VD (0.475-0.525 V)
