@@ -128,9 +128,11 @@ Operating sequence
    its new bit one cycle before it clears the old one, lets the bank settle for 2 cycles and keeps
    the bit on a majority of 3 decisions of "drain below 0 V", each read on the rising edge of
    CLK_CAL after its hold. A SAR has found the crossing when it ends at a code from 1 to 14, and
-   the trims follow the table below. The trim and the code never change on the same cycle. done
-   rises and lat_en falls 37 cycles after start when one SAR is run and at most 91 cycles
-   (597 ns) after start when three are run (logic bench).
+   the trims follow the table below. Between SARs the code moves to 8 (or to the kept code) before
+   the trim changes, the trim and the code never change on the same cycle, and a trim step that
+   would flip both bits clears one first. done rises and lat_en falls 38 cycles after start when
+   one SAR is run and at most 98 cycles (643 ns) after start when three are run (logic bench of
+   commit 98bccfe).
 
    .. list-table:: Trim search
       :header-rows: 1
