@@ -13,6 +13,7 @@ aperture: effective sampling instant of the drain sign latch's track-and-hold
 vsup sup 0 {vdd}
 rsup sup vdd 1
 vone one 0 {vdd}
+vvd vd 0 {vdrain}
 
 * carrier from 50 ohm with 30 ps edges
 vrf rf_src 0 pulse(0 {vdd} 0.1n 30p 30p {period/2-30p} {period})
@@ -26,7 +27,7 @@ xdrv rf_in en g_pre tap ck_div vdd 0 pa_drv
 xdrv_out g_pre gate vdd 0 pa_drv_out
 xsw drain gate 0 pa_sw
 xdiv ck_div en clk_cal vdd 0 pa_div16
-xsense drain sns ref 0 pa_sense
+xsense drain sns ref en vd vdd 0 pa_sense
 xlatch sns ref tap clk_cal lat_en dec vdd 0 pa_latch
 xdec dec 0 0 vdd vdd dec_buf sky130_fd_sc_hd__buf_2
 

@@ -17,7 +17,7 @@ tdone done_copy 0 done_late 0 z0=1k td={t_after_done}
 rdone done_late 0 1k
 
 .save v(out) v(drain) v(vdd) i(vdrain) i(vdd) v(b0) v(b1) v(b2) v(b3) v(t0) v(t1) v(done) v(done_late)
-.tran 2p {t_stop} 0 2p
+.tran 2p {t_stop} 0 5p
 
 .control
 stop when v(done_late) > 0.5

@@ -29,7 +29,7 @@ def drain_node(code):
             f"vdrain{code} drain{code} 0 dc {{vdrain}} ac 1",
             f"xsw{code} drain{code} 0 0 pa_sw",
             f"xbank{code} drain{code} {bits} vd bit_high 0 pa_bank",
-            f"xsense{code} drain{code} sns{code} ref{code} 0 pa_sense",
+            f"xsense{code} drain{code} sns{code} ref{code} 0 vd bit_high 0 pa_sense",
             "* est. wire, as in pa_core",
             f"cw_drain{code} drain{code} 0 {wire_capacitance()}",
             ""]

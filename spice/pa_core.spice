@@ -4,7 +4,7 @@ xdrv RF_IN EN g_pre tap ck_div VDD VSS pa_drv
 xdrv_out g_pre gate VDD VSS pa_drv_out
 xsw DRAIN gate VSS pa_sw
 xbank DRAIN B0 B1 B2 B3 VD VDD VSS pa_bank
-xsense DRAIN sns ref VSS pa_sense
+xsense DRAIN sns ref EN VD VDD VSS pa_sense
 xlatch sns ref tap CLK_CAL LAT_EN DEC VDD VSS pa_latch
 xdiv ck_div EN CLK_CAL VDD VSS pa_div16
 xltrim NODE_A RF_OUT T0 T1 VD VDD VSS pa_ltrim
