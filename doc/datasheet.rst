@@ -121,7 +121,10 @@ Operating sequence
 ------------------
 
 1. Start the carrier at RF_IN.
-2. Raise EN. VD may be up already or rise after EN.
+2. Raise EN. VD may be up already or rise after EN. EN's rise switches the drain sense's bias
+   nodes to their levels for VD for 15 ns (20 ns at ss_cold), so that the bias at the latch is
+   within 5 mV from 8.6 to 21.3 ns after EN (sense bench at the four corners on commit dd77966,
+   schematic sense). VD must be up within that time for the precharge to hold.
 3. Once VD has settled, release rst_n and raise start. The SAR reads the drain's sign only, so a
    calibration run while VD is still rising decides on offsets. The logic sets trim 0, waits
    8 cycles of CLK_CAL for the sense bias, then tries each code bit from the MSB. Each trial sets
@@ -162,17 +165,20 @@ Operating sequence
    stop only while EN is low.
 
 EN falling with the carrier running at full VD lets the choke ring with C2 and the drain reaches
-2.36 V at ff_cold (stop bench, ``vpk_en_first_v``). A carrier held high with EN high drives the
-drain to 11 V at ff_cold (``vpk_unsafe_v``). In the order above the drain stays at or below
-1.79 V (``vpk_v``, ``vpk_shutdown_v``, stop bench at every corner).
+2.28 V at ff_cold (stop bench, ``vpk_en_first_v``). A carrier held high with EN high drives the
+drain to 12.3 V at ff_cold (``vpk_unsafe_v``). In the order above the drain stays at or below
+1.69 V (``vpk_v``, ``vpk_shutdown_v``, stop bench at every corner). All from run stop4 of commit
+dd77966, extracted switch, bank and last driver stage.
 
 The safe override range was measured on the first network only and is not restated here.
 
 Characteristics
 ---------------
 
-Calibrated from power-up with the logic in d_cosim (cal bench, run 85e0fe9), with pa_sw,
-pa_bank and pa_drv_out from their extracted layouts.
+Calibrated from power-up with the logic in d_cosim (cal bench) with pa_sw, pa_bank and pa_drv_out
+from their extracted layouts and the other blocks from their schematics. tt is run cal3 (commit
+9a2ef56 with the cal bench's 5 ps step, before the sense precharge); the other corners are run
+cal4 (commit dd77966).
 
 .. list-table::
    :header-rows: 1
@@ -184,55 +190,60 @@ pa_bank and pa_drv_out from their extracted layouts.
      - ff_cold
      - Limit
    * - Calibrated code and trim
+     - 5, 1
+     - 1, 0
      - 0, 3
-     - 0, 1
-     - 0, 1
-     - 0, 3
+     - 12, 3
      - code 1 to 14
    * - Pout (dBm)
-     - 8.73
-     - 7.27
-     - 8.30
-     - 11.02
+     - 9.07
+     - 7.54
+     - 7.29
+     - 10.42
      - at least 8
    * - Drain efficiency (%)
-     - 30.4
-     - 29.1
-     - 32.1
      - 37.0
+     - 31.7
+     - 28.5
+     - 41.9
      - at least 30
    * - Total supply power (mW)
-     - 62.8
-     - 48.4
-     - 51.1
-     - 82.2
+     - 61.9
+     - 48.5
+     - 49.2
+     - 76.7
      - at most 70 at tt
+   * - Driver power (mW)
+     - 40.1
+     - 30.5
+     - 30.4
+     - 50.4
+     - at most 35 at tt
    * - Second harmonic (dBc)
-     - -37.6
-     - -30.6
-     - -31.0
-     - -26.8
+     - -41.6
+     - -32.0
+     - -29.8
+     - -30.3
      - at most -30 at tt
    * - Peak drain voltage over the run (V)
-     - 2.22
-     - 1.80
-     - 1.93
-     - 2.48
+     - 1.81
+     - 1.62
+     - 1.98
+     - 2.18
      - at most 1.98
+   * - Calibration done after start (ns)
+     - 614
+     - 254
+     - 609
+     - 608
+     -
 
-The table above is from run 85e0fe9, whose latch was clocked from G_PRE and sampled the drain
-73 to 123 ps after the switch turned on, so every run ended at code 0. The latch now holds SNS
-and REF with a track-and-hold whose switches' gate is a replica of the last driver stages from
-pa_drv's TAP, inverted by one strong stage, and decides with a PMOS-input StrongARM. It samples
-within 3.4 ps of the switch gate's start at every corner (aperture, run
-``build/latch_runs/ap8``, schematic latch) and trips within 7 mV of zero drain (latch, runs
-``build/latch_runs/lt7`` and ``lt6``, schematic latch). With it, cal calibrates to code 5, trim 1 at tt (9.07 dBm, 36.9 %
-drain efficiency, 62.0 mW in all, 1.89 V peak); the forced-code runs place the ZVS code near 5
-there (pa bench, extracted, run 85e0fe9: -23 mV at code 3, +58 mV at code 8). At ss_hot it ends
-at code 2, trim 0 (7.61 dBm, 32.2 %), at ss_cold at code 0, trim 3 (7.34 dBm, 28.6 %), and at
-ff_cold at code 12, trim 3 (10.44 dBm, 42.3 %, 2.35 V peak, 76.6 mW). All cal figures from run
-``build/latch_runs/cal2``: extracted switch, bank and last driver stage, other blocks schematic.
-These rows stay open in ``signoff/pending``.
+Pout, drain efficiency, the calibrated code at ss_cold and the peak at ss_cold and ff_cold miss
+their limits and stand in ``signoff/pending``. At ss_hot no trim and code reaches 8 dBm. At
+ss_cold the track-and-hold reads a falling drain about 10 ps early, so the SARs at trims 0 and 2
+end at code 0 and the search keeps trim 3. At ff_cold the search ends at trim 3, code 12, near
+that trim's crossing, and the run's peak drain voltage is 2.175 V against a steady 1.90 V at
+the final code. The peak at ss_cold is 1.982 V.
 
 .. figure:: plots/code_sweep_tt.png
 

@@ -270,8 +270,9 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
    * - T5
      - The sense bias is not settled at the first votes.
      - high
-     - Not built (fast-settle switch or longer wait).
-     - Pending ``sense_settling``.
+     - Built later as V6: the mean and level nodes, SNS and REF are precharged for 15 to 20 ns
+       from EN's rise.
+     - See V6.
    * - T6
      - The sign reads the wrong side of the valley.
      - high
@@ -359,3 +360,228 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - Switch kept at 1.5 mm.
      - cal ptot at tt: 62.8 mW (run 85e0fe9); drive pdrv 40.6 mW at tt, over its 35 mW row
        (pending).
+
+Review of the drawn core and of the plan's third version
+--------------------------------------------------------
+
+The core with the drawn switch, bank and last driver stage was measured by forced-code maps over
+every trim and code at the four corners, by whole calibrations read as waveforms and by the drawn
+blocks' own configurations (findings V1 to V12). The plan's third version was then given, with the
+specification, to one reviewer who worked by hand from the measured maps (W1 to W5). The code
+map named below is ``doc/code_map.md``: one ``signoff sim`` run of the pa bench on the extracted
+core at every trim and every third code, commit e5149e1. "cal4" is one run of the cal bench at the
+four corners on commit dd77966 (ff_cold in a second run of the same commit), and "cal3" one run
+at tt on commit 9a2ef56 with the cal bench's step of dd77966, before the sense precharge. Both
+have the extracted switch, bank and last driver stage and the other blocks from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - V1
+     - The drain is read about 40 ps before the switch conducts.
+     - high
+     - The pa bench finds the switch's own threshold at each corner from a DC run of the drawn
+       switch (0.651 V at tt) and reads the drain there (``v_on_mv``, with its slope), and also at
+       the start of the gate's rise (``v_start_mv``). At the threshold the drain has no zero
+       crossing at tt and ff_cold, because the gate's edge couples into the drain before the
+       channel forms (``doc/notes/turn_on_no_crossing.rst``). The replica, the aperture row and
+       the latch bench therefore keep the start of the gate's rise.
+     - Code map: at the threshold +252 mV at tt, code 8, trim 1; smallest values +26 mV at tt
+       and +81 mV at ff_cold. Row ``zvs_code`` unmet and pending; the move of the hold instant is
+       pending (``sign_instant``).
+   * - V2
+     - The track-and-hold's error grows with the drain's slope.
+     - high
+     - Not fixed. A separate pull-up took SMP to 1.77 V at tt and 1.58 V at ss_cold with the hold
+       instant within 5 ps, but moved the drain-referred trip to -24.4 mV at tt and left it
+       unsettled at ss_cold, so it was not taken (``doc/notes/smp_pull_up.rst``).
+     - A draft latch bench with the drain falling about 9 mV/ps through turn-on, present latch:
+       trip at -78.5 mV at tt and -60.2 mV at ss_cold (one sample each, schematic, not kept).
+       The hold reads SNS about 10 ps early on a falling drain. Pending ``latch_slope``.
+   * - V3
+     - The trim rule picks the worst trim at ss_cold.
+     - high
+     - The trim is the lowest at which a full C1 SAR finds its crossing in the bank (a negative and
+       a positive trial and a final code in 1 to 14): trim 0 first, then 2, then 1 or 3, keeping
+       each SAR's result and falling back to the last valid one.
+     - Logic bench over 35,420 crossing tables: 0 fails, 38 to 98 CLK_CAL periods (commit
+       98bccfe). cal4: trim 0, code 1 at ss_hot (the code map's
+       crossing is near code 2); trim 3, code 0 at ss_cold, where by the trim table the SARs at
+       trims 0 and 2 ended at code 0 although the map puts trim 0's crossing near code 1.5 (the
+       hold's error on a falling drain, V2); run cal3 (before the precharge) at tt: trim 1,
+       code 5 (crossing near code 4); cal4 at ff_cold: trim 3, code 12 (crossing
+       near code 13). The study's proof of the rule is not done (pending
+       ``trim_rule``).
+   * - V4
+     - The turn-on voltage is U-shaped in C1 inside the bank.
+     - high
+     - Not fixed. The bank's fixed part and LSB are unchanged.
+     - Code map, read at the start of the gate's rise: rising over codes 0 to 15 at tt trim 1,
+       ss_cold trim 0 and ss_hot trim 0; at ff_cold trim 2 it stays within -1 to +25 mV over
+       codes 0 to 6 and trim 3 has its valley near code 3 (-202 mV, steady peak 2.31 V). Pending
+       ``bank_placement``.
+   * - V5
+     - The hand-over from the trim pass to the SAR passes through code 0.
+     - high
+     - The code moves before the trim, on its own cycle; a code step sets its new bit a cycle
+       before it clears the old one; a two-bit trim step passes through the smaller Cm; one
+       buf_16 for every two bank units and every trim section
+       (``doc/notes/bank_bit_buffers.rst``).
+     - Logic bench monitors (set and clear on one edge, code below both ends, trim and code on one
+       edge, both trim bits flipped): 0 fails; the planted slips clear_before_set and
+       trim_code_together fail it. Row ``bit_switch``: 397 ps at ss_cold (commit 2cf4f7e).
+       cal4 peak: 1.62 V at ss_hot, 1.982 V at ss_cold; run cal3 at tt:
+       1.81 V; cal4 at ff_cold: 2.175 V, where the steady peak at the final code is
+       1.90 V.
+   * - V6
+     - The sense bias is still settling at the trim votes.
+     - high
+     - From EN's rise a pulse of 15 ns (20 ns at ss_cold) switches the mean node to VD, the level
+       node and REF to 11/20 of VD from a divider that draws current only during the pulse, and
+       SNS to VD plus 0.466 of the drain's swing, so that its switch carries little carrier
+       current. The divider's bottom capacitor and its dummy go from 7.45 to 7.44 um to give back
+       the switch's capacitance (``doc/notes/sense_start.rst``).
+     - New sense bench (code 8, trim 1, the bias read at each turn-on the latch holds): within
+       5 mV after 21.3 ns at tt, 16.0 at ss_cold, 8.6 at ss_hot and 14.6 at ff_cold, against
+       never within its 130 ns before the change; row ``sense_settle`` (at most 52 ns, the SAR's
+       wait). Latch at tt, one sample: offset_mean -5.09 mV against -4.96 before.
+   * - V7
+     - DEC settles after pa_cal samples it at ss_cold.
+     - high
+     - pa_cal takes DEC on CLK_CAL's rising edge after the hold, and the latch keeps DEC until its
+       next hold; the ctrl bench's latch model gives DEC 2.4 ns after CLK_CAL's fall; the SDC's
+       input delay on DEC is 2.8 ns.
+     - ctrl bench at tt ends at trim 1, code 5 against its emulated crossing (commit 98bccfe);
+       flow bench: 1.266 ns setup and 0.132 ns hold slack, 0 route violations (commit 9a2ef56).
+       The latch's decision time for a 1 mV input at ss_cold is not measured (pending
+       ``dec_synchroniser``).
+   * - V8
+     - No trim and code reaches 8 dBm at ss_hot.
+     - high
+     - Left to the re-size of the output stage and the gate wiring.
+     - Code map: best 7.60 dBm at trim 0, code 3. Row ``pout`` pending.
+   * - V9
+     - The gate's wiring and resistance are missing from the budgets.
+     - high
+     - Left to the gate wiring cut and redraw.
+     - Rows ``gate_edge``, ``driver_power`` and ``driver_power_max`` pending with the drive bench's
+       figures.
+   * - V10
+     - The gate leaves -0.1 to 1.98 V.
+     - medium
+     - The pa bench prints the gate's extremes, held by the project rows ``gate_peak`` and
+       ``gate_min``. The damping belongs to the gate wiring cut.
+     - Code map: 2.026 V at ff_cold, -0.188 V at ss_cold (trim 1, code 0). Both rows pending.
+   * - V11
+     - The layout fault names the weaker check.
+     - medium
+     - The bank's spine-swap fault names ``lvs``.
+     - ``signoff run signoff/pa_bank.toml``: the fault is caught by LVS.
+   * - V12
+     - CI grows past its aim.
+     - medium
+     - The bank is simulated from its own extraction with its fingers summed per unit; the cal
+       bench stops 40 ns after DONE and runs at a 5 ps maximum step. The rest belongs to the next
+       re-size.
+     - pa at tt: 71 s against 98 s, Pout within 0.003 dB (commit 2cf4f7e). pa at a 5 ps maximum
+       step against 2 ps, at tt and ff_cold: Pout within 0.003 dB, v_start within 0.8 mV, drain peak
+       within 1 mV. cal at ss_hot: 16.5 against 26 minutes, the same code and trim, Pout within
+       0.012 dB (commit 9a2ef56).cal4 at ss_cold took 40 minutes with
+       seven runs on eight cores; tt passed 45 minutes. The whole CI is over its aim (pending
+       ``ci_time``).
+   * - W1
+     - The error budget is in LSB of C1 but the drain's slope makes it several codes.
+     - high
+     - Not stated by the study. By hand from the code map and the latch's 3 sigma offset (15.7 mV
+       at SNS, 35 mV at the drain), the read moves the crossing by about 2.7 codes at tt
+       (13 mV a code at trim 1), 0.7 at ss_cold, 1.6 at ss_hot and 1.2 at ff_cold trim 3,
+       before any hold-instant error.
+     - Pending ``sign_error_codes``.
+   * - W2
+     - A trim step can be wider than the bank, and a one-sided validity test keeps a saturated
+       trim.
+     - high
+     - Valid means a negative and a positive trial and a final code in 1 to 14 (built). The
+       overlap of adjacent trims is not built.
+     - Code map at ff_cold: no crossing at trims 0 and 1, a step of trim 2 to 3 moves the
+       crossing from about code 3 to about 13. Pending ``bank_placement``.
+   * - W3
+     - Reading at the true turn-on costs the ss corners power.
+     - high
+     - The reading stays at the start of the gate's rise (V1); the re-size belongs to the next
+       stage of work.
+     - Row ``pout`` pending at ss_cold and ss_hot with cal4's figures.
+   * - W4
+     - "A full period after the hold" lands on the next decision.
+     - high
+     - DEC is taken on the rising edge after its hold (V7).
+     - Logic bench with DEC valid up to 5.5 ns after the hold: 0 fails (commit 98bccfe).
+   * - W5
+     - The new calibration outgrows the benches.
+     - medium
+     - The rule takes at most 100 CLK_CAL periods; the cal bench stops 40 ns after DONE.
+     - Logic bench: 38 to 98 periods. cal4: done at 269 ns at ss_hot (one SAR) and 624 ns
+       at ss_cold (three SARs). The cal bench's time-out is now 90 minutes.
+
+Review of the changed plan, third version as built
+--------------------------------------------------
+
+The plan as changed by the findings above was given, with the specification only, to one fresh
+reviewer. The review was a hand analysis of the code map and the plan; nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - ss_hot stays at 7.6 dBm, under 8 dBm, at every trim and code.
+     - high
+     - Left to the re-size with a model fitted to the transistors.
+     - Row ``pout`` pending at ss_hot.
+   * - X2
+     - At some corners no trim has its crossing inside the bank.
+     - high
+     - Not fixed; the calibration falls back to the last valid trim.
+     - Code map: tt trim 0 and ff_cold trims 0 and 1 have no crossing. Pending
+       ``bank_placement``.
+   * - X3
+     - The bank is misplaced: at the fast corner the crossings lie at or below code 0 at the low
+       trims. Cutting the fixed C1 would put the crossing near codes 4 to 11 at trim 0.
+     - high
+     - Not fixed; the fixed part and the LSB are chosen by the study that is still open.
+     - Pending ``bank_placement``.
+   * - X4
+     - At ff_cold the rule walks into trims whose trials exceed 1.98 V.
+     - high
+     - Not fixed. The review proposed a fallback to trim 0 when the low trims fail; it is not
+       built.
+     - cal4 peak at ff_cold: 2.175 V. Row ``vpk`` pending.
+   * - X5
+     - Trim hand-overs with a failed code, and a trim step that flips both bits.
+     - high
+     - The code moves first, and a two-bit trim step clears a bit first so that it passes through
+       the smaller Cm.
+     - Logic bench monitors: 0 fails; the planted slip trim_code_together fails it.
+   * - X6
+     - The drain's slope at the start of the gate's rise is small against the latch's offset and
+       hold skew.
+     - medium
+     - Not fixed (W1).
+     - 13 mV a code at tt trim 1 (code map); pending ``sign_error_codes``.
+   * - X7
+     - The gate's peak has no margin to 1.98 V.
+     - medium
+     - Left to the gate wiring cut (88 fF of GATE-DRAIN wiring).
+     - Row ``gate_peak`` pending, 2.026 V at ff_cold.
