@@ -176,9 +176,8 @@ Characteristics
 ---------------
 
 Calibrated from power-up with the logic in d_cosim (cal bench) with pa_sw, pa_bank and pa_drv_out
-from their extracted layouts and the other blocks from their schematics. tt is run cal3 (commit
-9a2ef56 with the cal bench's 5 ps step, before the sense precharge); the other corners are run
-cal4 (commit dd77966).
+from their extracted layouts and the other blocks from their schematics, in the CI run of commit
+2df07a3.
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +195,13 @@ cal4 (commit dd77966).
      - 12, 3
      - code 1 to 14
    * - Pout (dBm)
-     - 9.07
+     - 9.06
      - 7.54
      - 7.29
      - 10.42
      - at least 8
    * - Drain efficiency (%)
-     - 37.0
+     - 36.9
      - 31.7
      - 28.5
      - 41.9

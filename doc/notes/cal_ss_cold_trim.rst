@@ -11,12 +11,17 @@ Symptom
    schematic.
 
 Cause
-   Not established. Two candidates, not yet separated by a run: the trim rule (the smallest trim
-   with the drain negative at code 3, which the sizing study shows is not monotonic over the bank
-   at 14 of its 36 cases, finding U2), and the sense bias still settling when the trim pass
-   decides (about 70 ns at ss_hot against the SAR's 8-cycle wait, finding T5). A forced-code run
-   at ss_cold at trims 1 and 3 would tell whether the drain is truly positive at code 1 there.
+   Two runs separate the candidates. With the sense bias precharged at EN (within 5 mV 16 ns
+   after EN at ss_cold) the calibration still ends at trim 3, code 0 (7.29 dBm, 28.5 %, run cal4
+   of commit dd77966), as it did without the precharge (7.30 dBm, run cal3 of commit 9a2ef56), so
+   the bias's settling is not the cause. With the lowest-valid-trim rule of commit 98bccfe the
+   SAR at trim 0 ends at code 0 although the forced-code map puts the drain's crossing at the
+   start of the gate's rise near code 1.5 there (-75 mV at code 0, +80 mV at code 3,
+   ``doc/code_map.md``). A draft latch bench with a drain falling about 9 mV/ps through turn-on
+   put the trip at -60 mV at ss_cold (``doc/notes/smp_pull_up.rst``): the hold reads a falling
+   drain about 10 ps early, so codes 1 and 2 read positive, the SARs at trims 0 and 2 end at
+   code 0 and the rule goes on to trim 3.
 
 Fix
-   None yet. pout, de, vpk and func_range carry these figures in the pending list, with the
-   items trim_rule, sense_settling and cal_zvs_record.
+   None yet. The hold's error on a falling drain is pending as latch_slope; pout, de, vpk and
+   func_range carry the figures in the pending list.

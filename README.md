@@ -37,46 +37,49 @@ before the tests.
 
 ## Results
 
-The figures below are from single-bench runs of `signoff sim` on the commits named, with the
-switch, the bank and the last driver stage simulated from their extracted layouts and the other
-blocks from their schematics: "cal4" is the cal bench at the four corners on commit dd77966,
-"cal3" the same bench at tt on commit 9a2ef56 before the sense precharge, and the other benches
-ran once a corner on the commit named in the bench column. The rows, limits and what is still
-open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and `signoff/pending`.
+The figures below are from the whole run of `.ci/run` on a clean clone of commit 2df07a3 with an
+empty HOME (its CI run), with the switch, the bank and the last driver stage simulated from their
+extracted layouts and the other blocks from their schematics. It ended SIGNOFF OPEN for `classe_pa` (20 of 31 spec items passed, every miss on the pending list) and SIGNOFF PASS for `pa_sw`, `pa_bank` and `pa_drv_out`. The rows, limits and
+what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and
+`signoff/pending`.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench and run | status |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | status |
 |---|---|---|---|---|---|---|---|
-| 1 Pout after calibration (dBm) | at least 8 | 9.07 | 7.54 | 7.29 | 10.42 | cal: cal3 (tt), cal4 | pending |
-| 2 drain efficiency (%) | at least 30 | 37.0 | 31.7 | 28.5 | 41.9 | cal: cal3 (tt), cal4 | pending |
-| 3 total supply power (mW) | at most 70 at tt | 61.9 | | | | cal: cal3 | met at tt |
-| 5 second harmonic (dBc) | at most -30 at tt | -41.6 | | | | cal: cal3 | met at tt |
-| 7 model against transistors (dB) | at most 0.5 | 0.419 | | | | model, dd77966 | met at tt |
-| calibrated code | 1 to 14 | 5 | 1 | 0 | 12 | cal: cal3 (tt), cal4 | pending (func_range) |
-| calibrated trim | | 1 | 0 | 3 | 3 | cal: cal3 (tt), cal4 | |
-| peak drain voltage over the run (V) | at most 1.98 | 1.81 | 1.62 | 1.982 | 2.175 | cal: cal3 (tt), cal4 | pending |
-| sense bias within 5 mV after EN (ns) | at most 52 | 21.3 | 8.6 | 16.0 | 14.6 | sense, dd77966 | met |
-| latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 2.5 | | 0.6 | | aperture, dd77966 | met at the corners run |
-| drain at the switch's threshold, code 8, trim 1 (mV) | -22 to 22 at tt | 252 | | | | pa, 9a2ef56 | pending (zvs_code) |
-| switch gate, highest and lowest (V) | -0.1 to 1.98 | 1.832, -0.075 | 1.614, -0.094 | 1.652, -0.140 | 2.026, -0.046 | pa, 9a2ef56 | pending |
-| slowest bank or trim bit (ps) | at most 500 | 254 | 345 | 397 | 217 | bits, 2cf4f7e | met |
-| peak drain voltage through stops (V) | at most 1.98 | 1.65 | 1.46 | 1.53 | 1.69 | stop, dd77966 | met |
-| calibration sequence in transistors (code) | 5 | 5 | | | | ctrl, dd77966 | met at tt |
-| setup and hold slack of the logic (ns) | at least 0 | 1.266 and 0.132 | | | | flow, 9a2ef56 | met |
+| 1 Pout after calibration (dBm) | at least 8 | 9.06 | 7.54 | 7.29 | 10.42 | cal | pending |
+| 2 drain efficiency (%) | at least 30 | 36.9 | 31.7 | 28.5 | 41.9 | cal | pending |
+| 3 total supply power (mW) | at most 70 at tt | 61.9 | | | | cal | met |
+| 4 efficiency gap to the best neighbour (points) | at most 3 | 1.05 | 1.52 | 1.47 | 0.54 | gap | met |
+| 5 second harmonic (dBc) | at most -30 at tt | -41.6 | | | | cal | met |
+| 6 latch offset sigma, 40 samples (mV) | at most 8 | 5.82 | | | | latch | met |
+| 7 model against transistors (dB) | at most 0.5 | 0.42 | 0.19 | 0.12 | 0.41 | model | met |
+| calibrated code | 1 to 14 | 5 | 1 | 0 | 12 | cal | pending (func_range) |
+| calibrated trim | | 1 | 0 | 3 | 3 | cal | |
+| peak drain voltage over the run (V) | at most 1.98 | 1.81 | 1.62 | 1.982 | 2.175 | cal | pending |
+| calibration done after start (ns) | | 614 | 254 | 609 | 608 | cal | |
+| sense bias within 5 mV after EN (ns) | at most 52 | 21.3 | 8.6 | 16.0 | 14.6 | sense | met |
+| latch trip, drain-referred (mV) | -22 to 22 | -5.1 | 3.8 | 1.9 | -6.9 | latch | met |
+| latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 2.5 | 1.5 | 0.6 | -3.4 | aperture | met |
+| drain at the switch's threshold, code 8, trim 1 (mV) | -22 to 22 at tt | 254 | | | | pa | pending (zvs_code) |
+| switch gate, highest and lowest (V) | -0.1 to 1.98 | 1.832, -0.075 | 1.612, -0.094 | 1.650, -0.127 | 2.026, -0.045 | pa | pending |
+| driver power (mW) | at most 35 at tt, 45 at every corner | 40.1 | 30.2 | 28.8 | 50.1 | drive | pending |
+| gate edge 20-80 % (ps) | at most 50 at tt | 58.6 | | | | drive | pending |
+| slowest bank or trim bit (ps) | at most 500 | 254 | 345 | 397 | 217 | bits | met |
+| setup and hold slack of the logic (ns) | at least 0 | 1.266 and 0.132 | | | | flow | met |
 
-Rows 4 (efficiency gap) and 6 (latch offset over 40 samples) and the drive bench's rows were not
-rerun for this table; `.ci/run` runs every row at every corner. At ss_hot no trim and code
-reaches 8 dBm (best 7.60 dBm in the forced-code map, `doc/code_map.md`), which waits for the
-re-size of the output stage. At ss_cold trim 0 would give 8.80 dBm at code 0, but the
-track-and-hold reads a falling drain about 10 ps early, the SARs at trims 0 and 2 end at code 0
-and the rule keeps trim 3 at code 0 (7.29 dBm, 28.5 %, 1.982 V). At ff_cold the rule ends at trim 3, code 12, near that trim's crossing, but the run's peak drain voltage is 2.175 V against a steady 1.90 V at the final code.
-The calibration now runs up to three full SARs (about 630 ns), so a cal run takes 17 to 50
-minutes a corner and the whole CI is over its 50-minute aim (pending `ci_time`).
+At ss_hot no trim and code reaches 8 dBm (best 7.60 dBm in the forced-code map,
+`doc/code_map.md`), which waits for the re-size of the output stage. At ss_cold trim 0 would give
+8.80 dBm at code 0, but the track-and-hold reads a falling drain about 10 ps early, the SARs at
+trims 0 and 2 end at code 0 and the rule keeps trim 3 at code 0 (7.29 dBm, 28.5 %, 1.982 V). At
+ff_cold the rule ends at trim 3, code 12, near that trim's crossing, but the run's peak drain
+voltage is 2.175 V against a steady 1.90 V at the final code. The calibration now runs up to
+three full SARs (about 630 ns), and the whole CI took 85 minutes on 8 cores, over its 50-minute aim
+(pending `ci_time`).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and runs the whole calibration from power-up at tt (`cal`), printing the code, Pout, drain efficiency and peak drain voltage |
+| `make sim` | builds the logic and runs the whole calibration from power-up at tt (`cal`, about 40 minutes), printing the code, Pout, drain efficiency and peak drain voltage |
 | `make test` | Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make study` | the sizing study: 36 cases a point (switch corner, MIM and on-fraction) under the calibration's own trim and C1 rule, into `doc/sizing_study.md` |
 | `make layout` | the drawn blocks and their extracted netlists, into `build/layout/` |
