@@ -436,7 +436,8 @@ schematics.
        (``doc/notes/bank_bit_buffers.rst``).
      - Logic bench monitors (set and clear on one edge, code below both ends, trim and code on one
        edge, both trim bits flipped): 0 fails; the planted slips clear_before_set and
-       trim_code_together fail it. Row ``bit_switch``: 397 ps at ss_cold (commit 2cf4f7e).
+       trim_code_together fail it. Row ``bit_switch``: 397 ps at ss_cold (CI run of commit
+       2df07a3, extracted bank).
        cal4 peak: 1.62 V at ss_hot, 1.982 V at ss_cold; run cal3 at tt:
        1.81 V; cal4 at ff_cold: 2.175 V, where the steady peak at the final code is
        1.90 V.
@@ -451,7 +452,8 @@ schematics.
      - New sense bench (code 8, trim 1, the bias read at each turn-on the latch holds): within
        5 mV after 21.3 ns at tt, 16.0 at ss_cold, 8.6 at ss_hot and 14.6 at ff_cold, against
        never within its 130 ns before the change; row ``sense_settle`` (at most 52 ns, the SAR's
-       wait). Latch at tt, one sample: offset_mean -5.09 mV against -4.96 before.
+       wait), schematic sense. Latch at tt, one sample, schematic: offset_mean -5.09 mV against
+       -4.96 before. CI run of commit 2df07a3: the same settling figures.
    * - V7
      - DEC settles after pa_cal samples it at ss_cold.
      - high
@@ -471,8 +473,8 @@ schematics.
      - The gate's wiring and resistance are missing from the budgets.
      - high
      - Left to the gate wiring cut and redraw.
-     - Rows ``gate_edge``, ``driver_power`` and ``driver_power_max`` pending with the drive bench's
-       figures.
+     - Drive bench, extracted (CI run of commit 2df07a3): 58.6 ps edge and 40.1 mW at tt, 50.1 mW
+       at ff_cold. Rows ``gate_edge``, ``driver_power`` and ``driver_power_max`` pending.
    * - V10
      - The gate leaves -0.1 to 1.98 V.
      - medium
@@ -483,14 +485,15 @@ schematics.
      - The layout fault names the weaker check.
      - medium
      - The bank's spine-swap fault names ``lvs``.
-     - ``signoff run signoff/pa_bank.toml``: the fault is caught by LVS.
+     - ``signoff run signoff/pa_bank.toml`` in the CI run of commit 2df07a3: faults 2 of 2
+       caught, the spine swap by LVS.
    * - V12
      - CI grows past its aim.
      - medium
      - The bank is simulated from its own extraction with its fingers summed per unit; the cal
        bench stops 40 ns after DONE and runs at a 5 ps maximum step. The rest belongs to the next
        re-size.
-     - pa at tt: 71 s against 98 s, Pout within 0.003 dB (commit 2cf4f7e). pa at a 5 ps maximum
+     - pa at tt, extracted: 71 s against 98 s, Pout within 0.003 dB (commit 2cf4f7e). pa at a 5 ps maximum
        step against 2 ps, at tt and ff_cold: Pout within 0.003 dB, v_start within 0.8 mV, drain peak
        within 1 mV. cal at ss_hot: 16.5 against 26 minutes, the same code and trim, Pout within
        0.012 dB (commit 9a2ef56).cal4 at ss_cold took 40 minutes with

@@ -4,7 +4,8 @@ Sampling switches barely on at ss_cold, and a full-VDD SMP that moved the trip
 Symptom
    In the calibration at ss_cold the track-and-hold read the drain positive at codes 2 and 1
    where the drain at turn-on was -85 and -166 mV. SMP, the sampling switches' gate, reached only
-   1.28 to 1.34 V at ss_cold and 1.73 V at tt before the hold.
+   1.28 to 1.34 V at ss_cold and 1.73 V at tt before the hold (probe runs of the latch bench on
+   commit 9a2ef56, schematic latch, not kept).
 
 Cause
    SMP is not at a DC level when it stops. REP is low for only about 140 ps before turn-on, and
