@@ -10,7 +10,6 @@ MIM_SIDE = 30.0       # largest square drawn
 # the design point, from the sizing study
 POINT = Point(resistance=4.0, quality=2.5, excess=1.8, pi_margin=1.05, trap=0.2e-9, width_mm=1.5, trap_node="a",
               on_fraction=0.5, trim_step=0.08, trim_switch=8.0, trim_bits=2, trim_off=0.15)
-PROBE_CODE = 3
 UNIT = 0.12e-12
 
 

@@ -82,27 +82,70 @@ def sar(bits, positive):
     return value, trials
 
 
-def calibrate(stage, probe):
-    """The trim pass at the probe code (the trim is the inverse of its SAR register), then the C1 pass."""
-    bits = stage.point.trim_bits
-    top = 2**bits - 1
-    register, trim_trials = sar(bits, lambda value: stage.drain_positive(probe, top - value))
-    trim = top - register
-    code, code_trials = sar(4, lambda value: stage.drain_positive(value, trim))
-    visited = [(RESET_CODE, stage.point.reset_trim)] + [(probe, top - value) for value in trim_trials]
-    visited += [(value, trim) for value in code_trials] + [(code, trim)]
-    return trim, code, max(stage.state(*state).v_peak for state in visited)
+def crossing_found(code, bits=4):
+    """A SAR ends at 0 only when every trial read positive and at its top only when every trial read negative."""
+    return 0 < code < 2**bits - 1
 
 
-def evaluate_case(point, bank, probe, corner, mim, offset):
+def trim_rule(positive, bits=4):
+    """The lowest trim at which a full C1 SAR finds its crossing, searched as pa_cal does: trim 0, then 2,
+    then 3 after a SAR at code 0 or else 1, with trim 2's crossing restored if trim 1 has none."""
+    trials = []
+
+    def run(trim):
+        code, codes = sar(bits, lambda value: positive(value, trim))
+        trials.extend((trim, value) for value in codes)
+        return code
+
+    code = run(0)
+    if code != 0:
+        return 0, code, trials
+    code = run(2)
+    saved = (2, code) if crossing_found(code, bits) else None
+    trim = 3 if code == 0 else 1
+    code = run(trim)
+    if crossing_found(code, bits) or saved is None:
+        return trim, code, trials
+    return saved[0], saved[1], trials
+
+
+def falling_crossings(turn_on):
+    """Codes after which one trim's turn-on voltage falls through zero at the next code."""
+    return [code for code, (here, above) in enumerate(zip(turn_on, turn_on[1:])) if here >= 0 > above]
+
+
+def rising_branch(turn_on):
+    return all(above > here for here, above in zip(turn_on, turn_on[1:]))
+
+
+def rule_on_table(table, bits=4):
+    """The trim rule on {trim: [drain at turn-on per code]}. A falling crossing at a tried trim is rejected,
+    because the SAR's decisions there lead away from ZVS."""
+    trim, code, trials = trim_rule(lambda value, trim: table[trim][value] > 0, bits)
+    for tried in sorted({tried for tried, _ in trials}):
+        falling = falling_crossings(table[tried])
+        if falling:
+            raise SizingError(f"trim {tried}: the turn-on voltage falls through zero above code {falling[0]}")
+    return trim, code, trials
+
+
+def calibrate(stage):
+    """Trim and code by the logic's rule, with the peak over the reset state and every trial."""
+    trim, code, trials = trim_rule(lambda value, trim: stage.drain_positive(value, trim))
+    visited = [(RESET_CODE, stage.point.reset_trim)] + [(value, tried) for tried, value in trials] + [(code, trim)]
+    return trim, code, max(stage.state(*state).v_peak for state in visited), sorted({tried for tried, _ in trials})
+
+
+def evaluate_case(point, bank, corner, mim, offset):
     fraction = point.on_fraction + offset
     stage = Stage(point, bank, corner, mim, fraction)
     case = Case(corner, mim, fraction)
-    case.trim, case.code, case.vpk = calibrate(stage, probe)
+    case.trim, case.code, case.vpk, tried = calibrate(stage)
     turn_on = [stage.state(code, case.trim).v_turn_on for code in range(CODES)]
     negative = [code for code in range(CODES) if turn_on[code] < 0]
     case.forced_zvs = max(negative) if negative else -1
-    case.rising = all(later > earlier for earlier, later in zip(turn_on, turn_on[1:]))
+    # every trim the rule tried must keep the bank on the rising branch
+    case.rising = all(rising_branch([stage.state(code, trim).v_turn_on for code in range(CODES)]) for trim in tried)
     final = solve(stage.circuit(case.code, case.trim))
     case.pout, case.efficiency, case.h2 = final.pout_dbm, final.efficiency, final.h2_dbc
     case.hump = single_hump(final)
@@ -114,7 +157,6 @@ def evaluate_case(point, bank, probe, corner, mim, offset):
 @dataclass
 class Outcome:
     point: Point
-    probe: int
     bank: Bank | None
     cases: list
     h2_q12: float = math.nan
@@ -139,12 +181,12 @@ def centred_bank(point, unit):
     return Bank(fixed, unit)
 
 
-def evaluate(point, probe=3, unit=0.12e-12):
+def evaluate(point, unit=0.12e-12):
     try:
         bank = centred_bank(point, unit)
     except SizingError as error:
-        return Outcome(point, probe, None, [], failures=[str(error)])
-    outcome = Outcome(point, probe, bank, [evaluate_case(point, bank, probe, *case) for case in cases()])
+        return Outcome(point, None, [], failures=[str(error)])
+    outcome = Outcome(point, bank, [evaluate_case(point, bank, *case) for case in cases()])
     typical = next(case for case in outcome.cases if case.key == f"tt/1/{point.on_fraction:.2f}")
     outcome.ptot_mw = typical.shares["pdc_mw"] + point.driver_mw() + LOGIC_MW
 
@@ -249,18 +291,19 @@ def shares_table(outcome):
 
 
 def main(path=None):
-    from .netlist import POINT, PROBE_CODE, UNIT
+    from .netlist import POINT, UNIT
 
     outcomes = run()
     passing = sum(not outcome.failures for outcome in outcomes)
-    design = evaluate(POINT, PROBE_CODE, UNIT)
+    design = evaluate(POINT, UNIT)
     report = (
         "Generated by `make study` (pa_design/study.py); do not edit. Figures are from the model: the periodic\n"
         "steady state of the lossy network with an ideal switch (pa_design/network.py), with Ron per switch corner\n"
         "from the kit. Every point is calibrated at each of its 36 cases (4 switch corners x MIM 0.885, 1 and 1.115 x\n"
-        "on-fraction -0.03, 0 and +0.03) by the calibration's own rule: a trim pass at the probe code, then the C1 SAR.\n\n"
+        "on-fraction -0.03, 0 and +0.03) by the calibration's own rule: the lowest trim at which a full C1 SAR finds its crossing, searched\n"
+        "over trims 0, 2, then 1 or 3, with trim 2's result restored when trim 1 has none.\n\n"
         f"{len(outcomes)} points, {passing} meet every check. Best 12, fewest misses first:\n\n{table(outcomes)}\n\n"
-        f"## Design point\n\nThe design point in spice/pa_out.spice, probe code {PROBE_CODE}:\n\n{table([design])}\n\n"
+        f"## Design point\n\nThe design point in spice/pa_out.spice:\n\n{table([design])}\n\n"
         f"H2 at typical with the inductors at Q 12 at 2f0: {design.h2_q12:.1f} dBc. "
         f"Total supply power at typical: {design.ptot_mw:.1f} mW.\n\n"
         f"Share of the drain supply's power (%), by element, at each switch corner:\n\n{shares_table(design)}\n\n"

@@ -85,3 +85,49 @@ def test_bank_code_steps_and_range():
     assert bank.shunt(8, "tt", 1.5, mim=1.115) > bank.shunt(8, "tt", 1.5)
     with pytest.raises(classe.SizingError):
         bank.shunt(16, "tt", 1.5)
+
+
+def _table(ends, falling=None):
+    # drain at turn-on rising 20 mV a code, last negative at each trim's end code ("low": every code positive)
+    table = {}
+    for trim, end in ends.items():
+        last = -1000 if end == "low" else end
+        table[trim] = [20.0 * (code - last) - 10.0 for code in range(16)]
+    if falling is not None:
+        trim, code = falling
+        table[trim][code] = abs(table[trim][code]) + 5.0
+        table[trim][code + 1] = -abs(table[trim][code + 1]) - 5.0
+    return table
+
+
+def test_trim_rule_takes_the_lowest_trim_with_a_crossing_in_the_bank():
+    # trim 0 reads positive at every code, so the search goes on to trim 2 and then to trim 1
+    trim, code, trials = study.rule_on_table(_table({0: "low", 1: 4, 2: 11, 3: 14}))
+    assert (trim, code) == (1, 4)
+    assert [tried for tried, _ in trials] == [0] * 4 + [2] * 4 + [1] * 4
+
+
+def test_trim_rule_restores_trim_2_when_trim_1_has_no_crossing():
+    # the same two trims the other way round: trim 1 reads positive at every code, trim 2 ends at 6
+    trim, code, _ = study.rule_on_table(_table({0: "low", 1: "low", 2: 6, 3: 13}))
+    assert (trim, code) == (2, 6)
+
+
+def test_trim_rule_stops_at_trim_0_and_goes_to_trim_3_after_two_low_ends():
+    assert study.rule_on_table(_table({0: 9, 1: 12, 2: 14, 3: 15}))[:2] == (0, 9)
+    assert study.rule_on_table(_table({0: "low", 1: "low", 2: "low", 3: 7}))[:2] == (3, 7)
+
+
+def test_a_falling_crossing_at_a_tried_trim_is_rejected():
+    with pytest.raises(classe.SizingError, match="trim 1"):
+        study.rule_on_table(_table({0: "low", 1: 4, 2: 11, 3: 14}, falling=(1, 9)))
+    # trim 3 is never tried here, so its falling crossing does not count
+    assert study.rule_on_table(_table({0: "low", 1: 4, 2: 11, 3: 14}, falling=(3, 9)))[:2] == (1, 4)
+
+
+def test_rising_branch_needs_every_step_to_rise():
+    assert study.rising_branch([-30.0, -10.0, 5.0, 40.0])
+    assert not study.rising_branch([-30.0, -10.0, -10.0, 40.0])
+    assert not study.rising_branch([40.0, 5.0, -10.0, -30.0])
+    assert study.falling_crossings([40.0, 5.0, -10.0, -30.0]) == [1]
+    assert study.falling_crossings([-30.0, -10.0, 5.0, 40.0]) == []
