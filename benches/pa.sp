@@ -26,6 +26,7 @@ xldec dec 0 0 vdd vdd dec_load sky130_fd_sc_hd__buf_2
 xlclk clk_cal 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_1
 
 .save v(out) v(drain) v(xcore.gate) v(vdd) i(vdrain) i(vdd) i(vth_drain)
+.save v(node_a) v(xcore.xltrim.xs0.plate) v(xcore.xltrim.xs1.plate) v(xcore.xltrim.xs2.plate)
 .tran 1p 40n 0 2p
 
 .control
@@ -42,6 +43,15 @@ meas tran vpk_v max v(drain)
 * the gate's extremes over the whole run
 meas tran gate_peak_v max v(xcore.gate)
 meas tran gate_min_v min v(xcore.gate)
+* the trim switches' terminals: node a and each section's plate (bit 0, then bit 1's two)
+meas tran trim_a_max_v max v(node_a)
+meas tran trim_a_min_v min v(node_a)
+meas tran trim_plate0_max_v max v(xcore.xltrim.xs0.plate)
+meas tran trim_plate0_min_v min v(xcore.xltrim.xs0.plate)
+meas tran trim_plate1_max_v max v(xcore.xltrim.xs1.plate)
+meas tran trim_plate1_min_v min v(xcore.xltrim.xs1.plate)
+meas tran trim_plate2_max_v max v(xcore.xltrim.xs2.plate)
+meas tran trim_plate2_min_v min v(xcore.xltrim.xs2.plate)
 * on-fraction and the drain's voltage at turn-on, both at the switch's threshold
 meas tran t_on when v(xcore.gate)=$vth rise=last
 meas tran t_off when v(xcore.gate)=$vth fall=last

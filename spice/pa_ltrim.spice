@@ -16,9 +16,9 @@ xcb bias VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 
 .subckt pa_ltrim_section A B GATE BIAS VSS
-* the switch sits on node a, which swings only about +-0.3 V, so it is never the side that sees
-* the 50 ohm node's +-1.1 V; off, the floating plate swings about +-0.9 V around mid-rail and
-* stays above VSS, so the off switch neither conducts nor forward-biases its drain
+* the switch sits on node a (about +-0.4 V at ff_cold), not on the 50 ohm node's +-1.1 V.
+* off, the plate swings about 1.9 V peak to peak and the switch itself clamps its low peak near
+* -0.7 V at ff_cold, so an off section conducts at its negative peaks (open, pa bench prints it)
 xc1 B PLATE sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
 
 * 18 fingers of 5 um, about 8 ohm on with VGS near VDD; its 80 fF at PLATE leaves an off
