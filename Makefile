@@ -4,7 +4,7 @@ BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl netlist netlist-check study sim pytest signoff pending test logic-bench flow crossings plots layout layout-plots
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending verdicts test logic-bench flow crossings plots layout layout-plots
 
 all: rtl
 
@@ -50,14 +50,28 @@ sim: rtl layout $(VENV)
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q
 
+# each run's output is kept, so that its verdict and failures can be printed again below the pending list
 signoff: rtl layout $(VENV)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD); rm -f $(BUILD)/signoff-*.log; status=0; \
+	for config in $(CONFIGS); do \
+	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  { signoff run $$config; echo "signoff exit $$?"; } 2>&1 | tee $$log; \
+	  tail -1 $$log | grep -qx 'signoff exit 0' || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+verdicts:
+	@echo "signoff verdicts, failures not on the pending list:"; \
+	for log in $(CONFIGS:signoff/%.toml=$(BUILD)/signoff-%.log); do \
+	  [ -f $$log ] || { echo "$$log: missing"; continue; }; \
+	  grep -E '^(FAIL|ERROR|SIGNOFF)|^ +fail |^signoff exit' $$log | grep -v '\[open:' || echo "$$log: no verdict"; \
+	done
+
 test: rtl netlist-check pytest
-	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory verdicts; exit $$status
 
 # stock OpenROAD flow of the calibration logic, timed at the slow and fast corners
 flow:

@@ -338,22 +338,29 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
    * - U2
      - The trim pass cannot tell which side X/R is on.
      - high
-     - The built rule (smallest trim with the drain negative at code 3) is run by the study at all
-       36 cases of the design point; no monotonic observable is built.
-     - Study (model): the ZVS code lies off the bank at 1 case and the worst Pout is 8.40 dBm.
-       Pending ``trim_rule``.
+     - The built rule is the lowest trim at which a full C1 SAR finds its crossing (pa_cal), and
+       the study runs the same rule at all 36 cases of the design point; no monotonic observable
+       is built.
+     - Study (model, ``make study`` on commit 901bbce): code 0 at 1 case (ss_hot, MIM 0.885,
+       on-fraction 0.47), the bank off the rising branch at a tried trim at 16 cases, worst Pout
+       8.40 dBm. ``tests/test_study.py`` runs the rule on tables with unequal crossings at trims 1
+       and 2 in both orders and rejects a falling crossing at a tried trim. Pending
+       ``trim_rule``.
    * - U3
      - Trial and override codes exceed 1.98 V.
      - high
      - Open.
      - pa at ff_cold (schematic core): 2.27 V at the probe trial (code 3, trim 2), 2.02 V at the ZVS
-       code. Study: 2.08 V (model). Row vpk pending.
+       code. Study: 2.18 V over every trial of the rule (model, commit 901bbce). Row vpk pending.
    * - U4
      - Trim switches at RF voltages.
      - high
-     - Each section's switch sits on node a (about +-0.3 V) behind a MIM to the 50 ohm node, and
-       the floating plate is biased at mid-rail through 200 kohm.
-     - The terminal extremes are not printed yet (pending ``trim_switch_extremes``).
+     - Each section's switch sits on node a behind a MIM to the 50 ohm node, and the floating
+       plate is biased at mid-rail through 200 kohm. Not fixed: the off switch clamps its plate.
+     - The pa bench prints each switch's terminal extremes at every corner. Run u4 (commit
+       8876956 with klu, extracted, code 8, trim 1): off plates -0.670 to +1.110 V at tt, -0.561 to
+       +0.841 V at ss_hot, -0.613 to +0.889 V at ss_cold and -0.742 to +1.175 V at ff_cold,
+       node a -0.419 to +0.456 V at ff_cold. Pending ``trim_switch_off``.
    * - U5
      - Typical supply power can exceed 70 mW.
      - medium

@@ -80,7 +80,7 @@ three full SARs (about 630 ns), and the whole CI took 85 minutes on 8 cores, ove
 | command | what it does |
 |---|---|
 | `make sim` | builds the logic and runs the whole calibration from power-up at tt (`cal`, about 40 minutes), printing the code, Pout, drain efficiency and peak drain voltage |
-| `make test` | Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and, below it, each run's verdict with any failure that the pending list does not hold |
 | `make study` | the sizing study: 36 cases a point (switch corner, MIM and on-fraction) under the calibration's own trim and C1 rule, into `doc/sizing_study.md` |
 | `make layout` | the drawn blocks and their extracted netlists, into `build/layout/` |
 | `make layout-plots` | the pictures of the drawn blocks in `doc/plots/` |
