@@ -177,7 +177,7 @@ Characteristics
 
 Calibrated from power-up with the logic in d_cosim (cal bench) with pa_sw, pa_bank and pa_drv_out
 from their extracted layouts and the other blocks from their schematics, in the CI run of commit
-2df07a3.
+e05739c, which repeats the CI run of commit 2df07a3 to the digits shown.
 
 .. list-table::
    :header-rows: 1

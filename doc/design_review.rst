@@ -504,8 +504,10 @@ schematics.
        step against 2 ps, at tt and ff_cold: Pout within 0.003 dB, v_start within 0.8 mV, drain peak
        within 1 mV. cal at ss_hot: 16.5 against 26 minutes, the same code and trim, Pout within
        0.012 dB (commit 9a2ef56).cal4 at ss_cold took 40 minutes with
-       seven runs on eight cores; tt passed 45 minutes. The whole CI is over its aim (pending
-       ``ci_time``).
+       seven runs on eight cores; tt passed 45 minutes. The klu solver: cal 688 to 2319 s a
+       corner against 951 to 3113 s, the same code and trim at every corner and Pout within
+       0.001 dB (CI run of commit e05739c against a whole run of commit d267258 here). The whole
+       CI took 73 minutes, over its aim (pending ``ci_time``).
    * - W1
      - The error budget is in LSB of C1 but the drain's slope makes it several codes.
      - high

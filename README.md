@@ -37,8 +37,9 @@ before the tests.
 
 ## Results
 
-The figures below are from the whole run of `.ci/run` on a clean clone of commit 2df07a3 with an
-empty HOME (its CI run), with the switch, the bank and the last driver stage simulated from their
+The figures below are from the whole run of `.ci/run` on a clean clone of commit e05739c with an
+empty HOME and the lock beside it (its CI run, 73 minutes on 8 cores), which repeats the CI run of
+commit 2df07a3 to the digits shown, with the switch, the bank and the last driver stage simulated from their
 extracted layouts and the other blocks from their schematics. It ended SIGNOFF OPEN for `classe_pa` (20 of 31 spec items passed, every miss on the pending list) and SIGNOFF PASS for `pa_sw`, `pa_bank` and `pa_drv_out`. The rows, limits and
 what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and
 `signoff/pending`.
@@ -72,14 +73,14 @@ At ss_hot no trim and code reaches 8 dBm (best 7.60 dBm in the forced-code map,
 trims 0 and 2 end at code 0 and the rule keeps trim 3 at code 0 (7.29 dBm, 28.5 %, 1.982 V). At
 ff_cold the rule ends at trim 3, code 12, near that trim's crossing, but the run's peak drain
 voltage is 2.175 V against a steady 1.90 V at the final code. The calibration now runs up to
-three full SARs (about 630 ns), and the whole CI took 85 minutes on 8 cores, over its 50-minute aim
+three full SARs (about 630 ns), and the whole CI took 73 minutes on 8 cores, over its 50-minute aim
 (pending `ci_time`).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and runs the whole calibration from power-up at tt (`cal`, about 40 minutes), printing the code, Pout, drain efficiency and peak drain voltage |
+| `make sim` | builds the logic and runs the whole calibration from power-up at tt (`cal`, about 35 minutes), printing the code, Pout, drain efficiency and peak drain voltage |
 | `make test` | Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and, below it, each run's verdict with any failure that the pending list does not hold |
 | `make study` | the sizing study: 36 cases a point (switch corner, MIM and on-fraction) under the calibration's own trim and C1 rule, into `doc/sizing_study.md` |
 | `make layout` | the drawn blocks and their extracted netlists, into `build/layout/` |
