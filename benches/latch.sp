@@ -63,6 +63,7 @@ bdrain drain_src 0 v={vdrain + min(1, time/1n)*(v(lvl) + (1 - v(lvl)/vdrain)*vce
 rdrain drain_src drain 1m
 
 .save v(gate) v(vdd) v(dec) v(dec_buf) v(lvl) v(sns) v(ref) v(xlatch.trk) v(supl) i(vsupl)
+.save v(clk_cal) v(xlatch.ev_b) v(xlatch.set_b) v(xlatch.reset_b)
 .tran 1p {tstop} 0 2p
 
 .control
@@ -84,10 +85,17 @@ let gate_start = 0.1*vdd_end
 let trk_mid = 0.5*vdd_end
 let dsns = v(sns) - v(ref)
 
+* the lower of the comparator's two output inverters, which falls when either side has decided
+let sr_low = 0.5*(v(xlatch.set_b) + v(xlatch.reset_b) - abs(v(xlatch.set_b) - v(xlatch.reset_b)))
+
 * per decision: the lock (TRK's fall, just after the sample), the gate's 10 % crossing before it,
-* and LVL and SNS - REF at that crossing
+* and LVL and SNS - REF at that crossing; the decision time from the lock to the fall of the
+* output inverter that sets or resets DEC one gate later, and the next CLK_CAL rise, where pa_cal
+* takes DEC
 let lv = vector(ndec)
 let dx = vector(ndec)
+let tdec = vector(ndec)
+let tedge = vector(ndec)
 let n = 0
 while n < ndec
   let k1 = n + 1
@@ -96,8 +104,13 @@ while n < ndec
   meas tran t_g when v(gate)=$&gate_start rise=1 td=$&t_from
   meas tran lvl_n find v(lvl) at=$&t_g
   meas tran dx_n find dsns at=$&t_g
+  meas tran t_ev when v(xlatch.ev_b)=$&trk_mid fall=1 td=$&t_hold
+  meas tran t_sr when sr_low=$&trk_mid fall=1 td=$&t_ev
+  meas tran t_edge when v(clk_cal)=$&trk_mid rise=1 td=$&t_hold
   let lv[n] = lvl_n
   let dx[n] = dx_n
+  let tdec[n] = t_sr - t_hold
+  let tedge[n] = t_edge - t_hold
   let n = n + 1
 end
 
@@ -142,6 +155,24 @@ while n < ndec
 end
 let dither_mv = 1e3*(lv_max - lv_min)
 
+* slowest decision over the run, with its held input from the trip at the latch's input (the
+* servo's last decisions are within about 0.3 mV of it), and the least time from the decision to
+* the CLK_CAL rise that takes it
+let decide_ns = 1e9*tdec[0]
+let decide_in_mv = 1e3*(dx[0] - dx_trip)
+let dec_slack_ns = 1e9*(tedge[0] - tdec[0])
+let n = 0
+while n < ndec
+  if tdec[n] > 1e-9*decide_ns
+    let decide_ns = 1e9*tdec[n]
+    let decide_in_mv = 1e3*(dx[n] - dx_trip)
+  end
+  if tedge[n] - tdec[n] < 1e-9*dec_slack_ns
+    let dec_slack_ns = 1e9*(tedge[n] - tdec[n])
+  end
+  let n = n + 1
+end
+
 meas tran isup avg i(vsupl) from=$&tstart to=$&t_hold
 meas tran vsup_v avg v(supl) from=$&tstart to=$&t_hold
 
@@ -153,5 +184,8 @@ echo "offset_mv = $&offset_mv"
 echo "offset_mean_mv = $&offset_mean_mv"
 echo "k = $&k"
 echo "power_mw = $&power_mw"
+echo "decide_ns = $&decide_ns"
+echo "decide_in_mv = $&decide_in_mv"
+echo "dec_slack_ns = $&dec_slack_ns"
 .endc
 .end

@@ -307,8 +307,7 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - medium
      - DEC taken on the falling edge of CLK_CAL and retimed on the rising edge; SDC as it is
        (``doc/notes/dec_half_period.rst``). The latch now sets DEC once a CLK_CAL period from a
-       hold armed on the rising edge; its decision time at ss_cold is not yet measured
-       (pending ``dec_synchroniser``).
+       hold armed on the rising edge; its decision time is measured by the latch bench (V7).
      - ``make flow``: 1.52 ns setup, 0.165 ns hold slack, 0 route violations (run 85e0fe9).
    * - T11
      - The flow's slow corner lies outside the range.
@@ -333,8 +332,7 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
        TAP, and the StrongARM fires from the lock edge, never from a divider edge.
      - Logic bench; cal at the four corners with the built latch, extracted core (run
        ``build/latch_runs/cal2``: done at 327 to 328 ns at every corner).
-       The decision time for a 1 mV input at ss_cold is not yet measured (pending
-       ``dec_synchroniser``).
+       The decision time is measured by the latch bench (V7).
    * - U2
      - The trim pass cannot tell which side X/R is on.
      - high
@@ -469,8 +467,12 @@ schematics.
        input delay on DEC is 2.8 ns.
      - ctrl bench at tt ends at trim 1, code 5 against its emulated crossing (commit 98bccfe);
        flow bench: 1.266 ns setup and 0.132 ns hold slack, 0 route violations (commit 9a2ef56).
-       The latch's decision time for a 1 mV input at ss_cold is not measured (pending
-       ``dec_synchroniser``).
+       Latch bench, schematic latch, nominal sample (runs lt_tt, lt_ss_hot, lt_ss_cold and
+       lt_ff_cold on the working tree of commit 5da9591 with the bench's decision prints): from
+       the lock to the output inverter that sets DEC, 2.4 ns for about 1 mV at the latch's input
+       at ss_cold and 3.50 ns at its slowest, for 0.015 mV; the CLK_CAL rise comes 5.67 ns after
+       the lock, so the least slack is 2.17 ns at ss_cold, 4.78 at tt, 4.35 at ss_hot and 4.95 at
+       ff_cold. Project row ``dec_slack``: at least 0.5 ns.
    * - V8
      - No trim and code reaches 8 dBm at ss_hot.
      - high

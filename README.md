@@ -59,6 +59,7 @@ what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.to
 | calibration done after start (ns) | | 614 | 254 | 609 | 608 | cal | |
 | sense bias within 5 mV after EN (ns) | at most 52 | 21.3 | 8.6 | 16.0 | 14.6 | sense | met |
 | latch trip, drain-referred (mV) | -22 to 22 | -5.1 | 3.8 | 1.9 | -6.9 | latch | met |
+| latch decision to the CLK_CAL rise that takes DEC (ns) | at least 0.5 | 4.78 | 4.35 | 2.17 | 4.95 | latch | met (runs lt_*) |
 | latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 2.5 | 1.5 | 0.6 | -3.4 | aperture | met |
 | drain at the switch's threshold, code 8, trim 1 (mV) | -22 to 22 at tt | 254 | | | | pa | pending (zvs_code) |
 | switch gate, highest and lowest (V) | -0.1 to 1.98 | 1.832, -0.075 | 1.612, -0.094 | 1.650, -0.127 | 2.026, -0.045 | pa | pending |
@@ -66,6 +67,12 @@ what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.to
 | gate edge 20-80 % (ps) | at most 50 at tt | 58.6 | | | | drive | pending |
 | slowest bank or trim bit (ps) | at most 500 | 254 | 345 | 397 | 217 | bits | met |
 | setup and hold slack of the logic (ns) | at least 0 | 1.266 and 0.132 | | | | flow | met |
+
+The decision row is from the latch bench's nominal sample at each corner (runs lt_tt, lt_ss_hot,
+lt_ss_cold and lt_ff_cold on the working tree of commit 5da9591 with the bench's decision prints,
+schematic latch), not from the CI run above; its other figures there repeat that run's trip.
+At ss_cold the latch takes 2.4 ns from the lock for about 1 mV at its input and 3.50 ns at its
+slowest (0.015 mV).
 
 At ss_hot no trim and code reaches 8 dBm (best 7.60 dBm in the forced-code map,
 `doc/code_map.md`), which waits for the re-size of the output stage. At ss_cold trim 0 would give
