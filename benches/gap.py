@@ -30,7 +30,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     drain_supply, supply = float(os.environ["SIGNOFF_VDRAIN"]), float(os.environ["SIGNOFF_VDD"])
 
-    calibration = run("cal", folder, "cal", {})
+    # only the final code and trim are read, so the calibration stops 2 ns after DONE, once the
+    # bits have settled (at most 0.4 ns, bits bench), not after the 40 ns the output figures need
+    calibration = run("cal", folder, "cal", {"t_after_done": "2n"})
     time, columns = measure.read_columns(calibration, ["out", "idrain", "isupply", "b0", "b1", "b2", "b3", "t0", "t1"])
     code = measure.code_of([columns[f"b{bit}"][-1] for bit in range(4)], supply)
     trim = measure.code_of([columns["t0"][-1], columns["t1"][-1]], supply)
