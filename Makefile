@@ -4,7 +4,7 @@ BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl netlist netlist-check study sim pytest signoff pending verdicts test logic-bench flow crossings plots layout layout-plots
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending verdicts test logic-bench flow crossings code-map plots layout layout-plots
 
 all: rtl
 
@@ -80,6 +80,11 @@ flow:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: rtl layout $(VENV)
 	signoff sim benches/crossings.toml drive ctrl latch pa -j 3 --out $(BUILD)/crossings
+
+# forced-code map of the extracted core at every corner, trim and code (256 pa runs, about 35
+# minutes on 8 cores), labelled with the commit it ran on
+code-map: rtl layout $(VENV)
+	$(PYTHON) benches/code_map.py doc/code_map.md --label $$(git describe --always --dirty) --out $(BUILD)/code_map
 
 # datasheet curve: forced-code sweep at tt
 plots: rtl layout $(VENV)

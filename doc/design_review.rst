@@ -279,7 +279,10 @@ clean clone of that commit, with pa_sw, pa_bank and pa_drv_out from their extrac
      - The trim sets X/R for ZVS inside the bank.
      - Study: the turn-on voltage is not monotonic over the whole bank at 14 of 36 cases (model).
        pa at tt, trim 1 (extracted): -36 mV at code 0, -23 at 3, +58 at 8, +153 at 12. Row for
-       codes 0, 8 and 15 at every corner not built (pending ``cal_zvs_record``).
+       codes 0, 8 and 15 at every corner not built. The map at every corner, trim and code
+       (``doc/code_map.md``, commit 5da9591, extracted) puts the crossing at the start of the
+       gate's rise within one code of the calibrated code at tt, ss_hot and ff_cold, not at
+       ss_cold (pending ``cal_zvs_record``).
    * - T7
      - The latch rows use an ideal clock and a flat drain.
      - medium
@@ -373,8 +376,10 @@ The core with the drawn switch, bank and last driver stage was measured by force
 every trim and code at the four corners, by whole calibrations read as waveforms and by the drawn
 blocks' own configurations (findings V1 to V12). The plan's third version was then given, with the
 specification, to one reviewer who worked by hand from the measured maps (W1 to W5). The code
-map named below is ``doc/code_map.md``: one ``signoff sim`` run of the pa bench on the extracted
-core at every trim and every third code, commit e5149e1. "cal4" is one run of the cal bench at the
+map named below is the one of commit e5149e1: one ``signoff sim`` run of the pa bench on the
+extracted core at every trim and every third code, before the trim step of commit 98bccfe; its
+successor at every code, run on commit 5da9591, is now ``doc/code_map.md`` (``make code-map``).
+"cal4" is one run of the cal bench at the
 four corners on commit dd77966 (ff_cold in a second run of the same commit), and "cal3" one run
 at tt on commit 9a2ef56 with the cal bench's step of dd77966, before the sense precharge. Both
 have the extracted switch, bank and last driver stage and the other blocks from their
@@ -430,7 +435,10 @@ schematics.
      - Not fixed. The bank's fixed part and LSB are unchanged.
      - Code map, read at the start of the gate's rise: rising over codes 0 to 15 at tt trim 1,
        ss_cold trim 0 and ss_hot trim 0; at ff_cold trim 2 it stays within -1 to +25 mV over
-       codes 0 to 6 and trim 3 has its valley near code 3 (-202 mV, steady peak 2.31 V). Pending
+       codes 0 to 6 and trim 3 has its valley near code 3 (-202 mV, steady peak 2.31 V). At every
+       code (map of commit 5da9591, after the trim step of commit 98bccfe): rising at every trim at
+       tt, ss_hot and ss_cold; at ff_cold trims 1 to 3 fall over codes 0 to 2 (trim 3: -190 to
+       -200 mV, steady peak 2.35 V at code 2) and trim 2's valley is +1 mV at code 2. Pending
        ``bank_placement``.
    * - V5
      - The hand-over from the trim pass to the SAR passes through code 0.

@@ -5,7 +5,7 @@ Symptom
    At ff_cold the calibration's peak drain voltage reached 2.355 V at 170.7 ns, when the trim
    stepped from 2 to 3 and the code from 3 to 8 on one CLK_CAL edge (CI run of commit 06cd462,
    extracted core). The steady peak at trim 3 lies between 2.16 V (code 6) and 2.02 V (code 9)
-   in the forced-code map.
+   in the forced-code map of commit e5149e1.
 
 Cause
    B3 drove its eight bank units from one buf_2 of the logic. Its edge took 2 to 3 ns while B0 and

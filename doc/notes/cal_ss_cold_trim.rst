@@ -17,7 +17,8 @@ Cause
    the bias's settling is not the cause. With the lowest-valid-trim rule of commit 98bccfe the
    SAR at trim 0 ends at code 0 although the forced-code map puts the drain's crossing at the
    start of the gate's rise near code 1.5 there (-75 mV at code 0, +80 mV at code 3,
-   ``doc/code_map.md``). A draft latch bench with a drain falling about 9 mV/ps through turn-on
+   ``doc/code_map.md`` as of commit e5149e1; -27 mV at code 1 and +25 mV at code 2 in its
+   successor at every code, run on commit 5da9591). A draft latch bench with a drain falling about 9 mV/ps through turn-on
    put the trip at -60 mV at ss_cold (``doc/notes/smp_pull_up.rst``): the hold reads a falling
    drain about 10 ps early, so codes 1 and 2 read positive, the SARs at trims 0 and 2 end at
    code 0 and the rule goes on to trim 3.

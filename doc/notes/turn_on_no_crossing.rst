@@ -5,7 +5,7 @@ Symptom
    The pa bench now reads the drain where GATE crosses the switch's own threshold (0.65 V at tt,
    from a DC run of the drawn switch at 25 mV drain). At tt, code 8, trim 1 the drain there is
    +252 mV and rising at 13 mV/ps. The forced-code map of the extracted core
-   (``doc/code_map.md``) finds no code and trim at tt or ff_cold where the reading reaches 0 V.
+   (``doc/code_map.md`` as of commit e5149e1) finds no code and trim at tt or ff_cold where the reading reaches 0 V.
    Its smallest values are about +26 mV at tt (trim 3, code 9) and +81 mV at ff_cold (trim 3,
    code 9). Over trims 0 to 2 at tt and ff_cold the reading falls as the code rises, so the whole
    bank lies on the falling branch there. At ss_cold it has a valley near code 3 and rises above

@@ -74,11 +74,17 @@ schematic latch), not from the CI run above; its other figures there repeat that
 At ss_cold the latch takes 2.4 ns from the lock for about 1 mV at its input and 3.50 ns at its
 slowest (0.015 mV).
 
-At ss_hot no trim and code reaches 8 dBm (best 7.60 dBm in the forced-code map,
-`doc/code_map.md`), which waits for the re-size of the output stage. At ss_cold trim 0 would give
-8.80 dBm at code 0, but the track-and-hold reads a falling drain about 10 ps early, the SARs at
-trims 0 and 2 end at code 0 and the rule keeps trim 3 at code 0 (7.29 dBm, 28.5 %, 1.982 V). At
-ff_cold the rule ends at trim 3, code 12, near that trim's crossing, but the run's peak drain
+The forced-code map of the extracted core at every corner, trim and code (`doc/code_map.md`, one
+`make code-map` run on commit 5da9591, pa bench) puts the drain's crossing at the start of the
+gate's rise, the sign path's instant, between codes 4 and 5 at tt, trim 1 (the CI run ends at
+code 5), between codes 2 and 3 at ss_hot, trim 0 (code 1), between codes 1 and 2 at ss_cold,
+trim 0, and between codes 13 and 14 at ff_cold, trim 3 (code 12); the steady figures at the
+calibrated codes repeat the CI run's within 0.04 dB. At ss_hot no trim and code reaches 8 dBm (best
+7.58 dBm at trim 0, code 3), which waits for the re-size of the output stage. At ss_cold trim 0
+gives 8.69 to 8.76 dBm at codes 0 to 2, but the track-and-hold reads a falling drain about 10 ps
+early, so the SAR at trim 0 reads code 1 (-27 mV) positive and ends at code 0, and the rule goes
+on to trim 3, code 0 (7.29 dBm, 28.5 %, 1.982 V). At ff_cold the rule ends at trim 3, code 12,
+a code below that trim's crossing, but the run's peak drain
 voltage is 2.175 V against a steady 1.90 V at the final code. The calibration now runs up to
 three full SARs (about 630 ns), and the whole CI took 73 minutes on 8 cores, over its 50-minute aim
 (pending `ci_time`).
@@ -96,6 +102,7 @@ three full SARs (about 630 ns), and the whole CI took 73 minutes on 8 cores, ove
 | `make logic-bench` | the SAR's self-checking bench and reset test in Icarus |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
+| `make code-map` | the forced-code map of the extracted core at every corner, trim and code (`doc/code_map.md`, about 35 minutes on 8 cores) |
 | `make plots` | the datasheet's forced-code sweep at tt |
 
 `.ci/run` installs what the project uses (a local `.venv` with the packages in `requirements.txt`)
