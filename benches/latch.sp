@@ -13,8 +13,11 @@ Drain sign latch: trip point with the real clock path and a class-E drain, found
 .param ndec=48
 .param tstart=8n
 .param tstop={tstart + (ndec + 1)*16*period}
+* drain slope through turn-on in mV/ps (0: the ideal drain, flat at turn-on); the servo's first
+* step grows with it, so that its reach (about 16 first steps) covers the trip a slope moves
+.param slope=0 tw=20p
 * servo step per decision, 10 mV shrinking with a 100 ns time constant
-.param step0=10m tau_step=100n
+.param step0={10m*(1 + slope/5)} tau_step=100n
 
 * supplies through 1 ohm; the latch on its own
 vsup sup 0 {vdd}
@@ -57,9 +60,13 @@ rlv lvl 0 1e12
 * class-E off-state voltage pi VD (th - 3 pi/2 - pi/2 cos th - sin th), th = 2 pi (PH + 1)
 * LVL + (1 - LVL/vdrain) times the waveform keeps the mean at vdrain for any LVL
 * the drain starts at vdrain, so that the sense network's mean and level nodes start settled
+* a sloped drain adds -slope*tau*exp(-(tau/tw)^2), tau from the turn-on: it falls through LVL at
+* the turn-on at slope mV/ps and undershoots after it by 0.43*slope*tw (86 mV at 10 mV/ps); the
+* bump is odd, so the mean is kept
 .func ph(t) {(t - t_center - period*floor((t - t_center)/period + 0.5))/period}
 .func vce(p) {p < 0 ? pi*vdrain*(2*pi*(p + 1) - 1.5*pi - 0.5*pi*cos(2*pi*(p + 1)) - sin(2*pi*(p + 1))) : 0}
-bdrain drain_src 0 v={vdrain + min(1, time/1n)*(v(lvl) + (1 - v(lvl)/vdrain)*vce(ph(time)) - vdrain)}
+.func bump(p) {-slope*1e9*p*period*exp(-(p*period/tw)^2)}
+bdrain drain_src 0 v={vdrain + min(1, time/1n)*(v(lvl) + (1 - v(lvl)/vdrain)*vce(ph(time)) + bump(ph(time)) - vdrain)}
 rdrain drain_src drain 1m
 
 .save v(gate) v(vdd) v(dec) v(dec_buf) v(lvl) v(sns) v(ref) v(xlatch.trk) v(supl) i(vsupl)

@@ -414,7 +414,11 @@ schematics.
        unsettled at ss_cold, so it was not taken (``doc/notes/smp_pull_up.rst``).
      - A draft latch bench with the drain falling about 9 mV/ps through turn-on, present latch:
        trip at -78.5 mV at tt and -60.2 mV at ss_cold (one sample each, schematic, not kept).
-       The hold reads SNS about 10 ps early on a falling drain. Pending ``latch_slope``.
+       The hold reads SNS about 10 ps early on a falling drain. The latch bench now has drains
+       falling at 10 and 25 mV/ps through turn-on over about 20 ps, undershoot after it (row
+       ``offset_slope``, run lslope on commit c48c37f with the sloped drain, schematic, nominal
+       sample): trip -21.6 and -45.1 mV at tt, +31.8 and +72.7 at ss_hot, +4.2 and +13.7 at
+       ss_cold, +28.3 and +96.8 at ff_cold; unmet. Pending ``offset_slope`` and ``latch_slope``.
    * - V3
      - The trim rule picks the worst trim at ss_cold.
      - high

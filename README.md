@@ -59,6 +59,7 @@ what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.to
 | calibration done after start (ns) | | 614 | 254 | 609 | 608 | cal | |
 | sense bias within 5 mV after EN (ns) | at most 52 | 21.3 | 8.6 | 16.0 | 14.6 | sense | met |
 | latch trip, drain-referred (mV) | -22 to 22 | -5.1 | 3.8 | 1.9 | -6.9 | latch | met |
+| latch trip, drain falling at 10 and 25 mV/ps (mV) | -22 to 22 | -21.6, -45.1 | 31.8, 72.7 | 4.2, 13.7 | 28.3, 96.8 | latch | pending (run lslope) |
 | latch decision to the CLK_CAL rise that takes DEC (ns) | at least 0.5 | 4.78 | 4.35 | 2.17 | 4.95 | latch | met (runs lt_*) |
 | latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 2.5 | 1.5 | 0.6 | -3.4 | aperture | met |
 | drain at the switch's threshold, code 8, trim 1 (mV) | -22 to 22 at tt | 254 | | | | pa | pending (zvs_code) |
@@ -68,6 +69,8 @@ what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.to
 | slowest bank or trim bit (ps) | at most 500 | 254 | 345 | 397 | 217 | bits | met |
 | setup and hold slack of the logic (ns) | at least 0 | 1.266 and 0.132 | | | | flow | met |
 
+The sloped-drain row is from run lslope (the latch bench's nominal sample at the four corners with
+the drain falling through turn-on, on commit c48c37f with that change, schematic latch).
 The decision row is from the latch bench's nominal sample at each corner (runs lt_tt, lt_ss_hot,
 lt_ss_cold and lt_ff_cold on the working tree of commit 5da9591 with the bench's decision prints,
 schematic latch), not from the CI run above; its other figures there repeat that run's trip.
