@@ -2,6 +2,10 @@ pa: whole core at a forced code, 40 ns
 .include $ROOT/benches/stage.inc
 .include $ROOT/benches/turn_on.inc
 .param code=8 trim=1 t_en=3n
+* latch_on=1 enables the sign path 2 ns after EN, so that the run also gives the latch's reading
+* of the forced code's drain (at its first hold after 28 ns); 0 leaves LAT_EN low, as after
+* calibration
+.param latch_on=0
 
 * forced code and trim through kit buffers
 vb0 b0_src 0 {vdd*(code-2*floor(code/2))}
@@ -16,7 +20,7 @@ vt0 t0_src 0 {vdd*(trim-2*floor(trim/2))}
 vt1 t1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 xbt0 t0_src 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
 xbt1 t1_src 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-vlat lat_src 0 0
+vlat lat_src 0 pwl(0 0 {t_en+2n} 0 {t_en+2.1n} {vdd*latch_on})
 xblat lat_src 0 0 vdd vdd lat_en sky130_fd_sc_hd__buf_2
 
 xcore rf_in en b0 b1 b2 b3 t0 t1 lat_en dec clk_cal drain node_a out vd vdd 0 pa_core
@@ -27,6 +31,7 @@ xlclk clk_cal 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_1
 
 .save v(out) v(drain) v(xcore.gate) v(vdd) i(vdrain) i(vdd) i(vth_drain)
 .save v(node_a) v(xcore.xltrim.xs0.plate) v(xcore.xltrim.xs1.plate) v(xcore.xltrim.xs2.plate)
+.save v(dec) v(xcore.xlatch.trk) v(xcore.sns) v(xcore.ref) v(xcore.xlatch.sns_h) v(xcore.xlatch.ref_h) v(lat_en)
 .tran 1p 40n 0 2p
 
 .control
@@ -76,5 +81,30 @@ let v_start_mv = 1000 * v_start
 let vth_sw_v = $vth
 let slope_on_mv_ps = slope_on * 1e-9
 print on_fraction v_on_mv v_start_mv vth_sw_v slope_on_mv_ps
+* the latch's reading at its first hold after 28 ns, when the sense has settled at every corner:
+* DEC 4.5 ns later (1 reads the drain above 0 V; the slowest decision takes 3.5 ns), SNS - REF at the
+* gate's 10 % crossing before the hold and as held 20 ps after the lock; their difference is the
+* track-and-hold's error at the latch's input (about 0.45 of the drain's, the sense's ratio)
+let lat_end = v(lat_en)[length(v(lat_en)) - 1]
+if lat_end > 0.5*v(vdd)[length(v(vdd)) - 1]
+  let trk_mid = 0.5*v(vdd)[length(v(vdd)) - 1]
+  meas tran t_hold when v(xcore.xlatch.trk)=$&trk_mid fall=1 td=28n
+  let t_from = t_hold - 0.6/2.44e9
+  meas tran t_g when v(xcore.gate)=$&gate_start rise=1 td=$&t_from
+  let dsns = v(xcore.sns) - v(xcore.ref)
+  let dheld = v(xcore.xlatch.sns_h) - v(xcore.xlatch.ref_h)
+  let t_after = t_hold + 20e-12
+  meas tran sns_at_g find dsns at=$&t_g
+  meas tran sns_held find dheld at=$&t_after
+  meas tran drain_at_g find v(drain) at=$&t_g
+  let t_dec = t_hold + 4.5e-9
+  meas tran dec_v find v(dec) at=$&t_dec
+  let dec_read = dec_v gt trk_mid
+  let sns_at_g_mv = 1000*sns_at_g
+  let sns_held_mv = 1000*sns_held
+  let hold_error_mv = 1000*(sns_held - sns_at_g)
+  let drain_read_mv = 1000*drain_at_g
+  print dec_read sns_at_g_mv sns_held_mv hold_error_mv drain_read_mv
+end
 .endc
 .end

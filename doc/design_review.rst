@@ -418,7 +418,9 @@ schematics.
        falling at 10 and 25 mV/ps through turn-on over about 20 ps, undershoot after it (row
        ``offset_slope``, run lslope on commit c48c37f with the sloped drain, schematic, nominal
        sample): trip -21.6 and -45.1 mV at tt, +31.8 and +72.7 at ss_hot, +4.2 and +13.7 at
-       ss_cold, +28.3 and +96.8 at ff_cold; unmet. Pending ``offset_slope`` and ``latch_slope``.
+       ss_cold, +28.3 and +96.8 at ff_cold; unmet. On the real core at ss_cold the held SNS stays
+       45 to 100 mV above its value at the gate's start (run sg), which that bench's ideal drain
+       does not show. Pending ``offset_slope``, ``latch_slope`` and ``sign_error_codes``.
    * - V3
      - The trim rule picks the worst trim at ss_cold.
      - high
@@ -529,7 +531,11 @@ schematics.
        at SNS, 35 mV at the drain), the read moves the crossing by about 2.7 codes at tt
        (13 mV a code at trim 1), 0.7 at ss_cold, 1.6 at ss_hot and 1.2 at ff_cold trim 3,
        before any hold-instant error.
-     - Pending ``sign_error_codes``.
+     - Measured on the core (run sg: pa bench with the latch enabled at forced codes, extracted,
+       schematic latch, commit d55cdd2 with that option): the latch's crossing is one code above
+       the drain's at tt, one below at ss_hot and ff_cold, and at least two below at ss_cold,
+       where the held SNS stays 45 to 62 mV above its value at the gate's start at trim 0 and
+       about 100 mV at trim 3, because SMP reaches only 1.15 V. Pending ``sign_error_codes``.
    * - W2
      - A trim step can be wider than the bank, and a one-sided validity test keeps a saturated
        trim.

@@ -23,6 +23,26 @@ Cause
    drain about 10 ps early, so codes 1 and 2 read positive, the SARs at trims 0 and 2 end at
    code 0 and the rule goes on to trim 3.
 
+Cause, measured on the core
+   The pa bench with the latch enabled at forced codes (run sg, extracted switch, bank and last
+   driver stage, schematic latch, on commit d55cdd2 with that option) reads the latch's decision
+   on the real drain. At ss_cold, trim 0 it reads codes 0 to 3 positive although the drain at the
+   gate's 10 % crossing is -73.5 and -26.6 mV at codes 0 and 1: the held SNS - REF is 44.7 to
+   62.0 mV above its value at that crossing (about 100 to 140 mV at the drain), and at trim 3
+   about 100 mV. Probes of the same bench (runs sign_ssc and sign_tt, working copy) show why:
+   SMP, the sampling switches' gate, reaches only 1.15 to 1.19 V at ss_cold (1.38 to 1.40 V at
+   tt), so at -40 C the switches barely conduct, the hold node trails SNS by about 15 ps on its
+   fall, and the sample is the drain's level before turn-on. The latch bench misses it because
+   its ideal drain falls slowly before the turn-on; the real drain at ss_cold falls at 1.4 to
+   7 mV/ps through it and rises steeply after. At tt the held value is 6.5 mV below, at ss_hot
+   3.5 to 15.5 mV above and at ff_cold -1 to +7 mV about the value at the crossing.
+
+   Low-threshold hold switches and dummies (runs lvt_latch, lvt_ap and lvt_sign_ssc in a
+   working copy, not kept) halved the error at ss_cold (code 1: about +30 mV) and read code 0
+   negative, but still read code 1 positive and moved the aperture row lead to -4.7 ps at
+   ss_cold and -5.3 ps at ff_cold, outside its 5 ps.
+
 Fix
-   None yet. The hold's error on a falling drain is pending as latch_slope; pout, de, vpk and
+   None yet. SMP must reach VDD through the tracking half at -40 C without loading the replica;
+   with that, the aperture and the sloped-drain rows are to be met again. The hold's error on a falling drain is pending as latch_slope; pout, de, vpk and
    func_range carry the figures in the pending list.

@@ -84,9 +84,12 @@ code 5), between codes 2 and 3 at ss_hot, trim 0 (code 1), between codes 1 and 2
 trim 0, and between codes 13 and 14 at ff_cold, trim 3 (code 12); the steady figures at the
 calibrated codes repeat the CI run's within 0.04 dB. At ss_hot no trim and code reaches 8 dBm (best
 7.58 dBm at trim 0, code 3), which waits for the re-size of the output stage. At ss_cold trim 0
-gives 8.69 to 8.76 dBm at codes 0 to 2, but the track-and-hold reads a falling drain about 10 ps
-early, so the SAR at trim 0 reads code 1 (-27 mV) positive and ends at code 0, and the rule goes
-on to trim 3, code 0 (7.29 dBm, 28.5 %, 1.982 V). At ff_cold the rule ends at trim 3, code 12,
+gives 8.69 to 8.76 dBm at codes 0 to 2, but there the track-and-hold does not follow SNS (its
+gate SMP reaches only 1.15 V) and holds it 45 to 62 mV above its value at the gate's start, about
+100 to 140 mV at the drain (run sg: the pa bench with the latch enabled at forced codes, extracted
+core, schematic latch), so the latch reads codes 0 to 3 of trim 0 positive, the SAR ends at code
+0, and the rule goes on to trim 3, code 0 (7.29 dBm, 28.5 %, 1.982 V). At tt the same reading puts
+the latch's crossing one code above the drain's, at ss_hot and ff_cold one code below. At ff_cold the rule ends at trim 3, code 12,
 a code below that trim's crossing, but the run's peak drain
 voltage is 2.175 V against a steady 1.90 V at the final code. The calibration now runs up to
 three full SARs (about 630 ns), and the whole CI took 73 minutes on 8 cores, over its 50-minute aim
