@@ -42,6 +42,13 @@ Cause, measured on the core
    negative, but still read code 1 positive and moved the aperture row lead to -4.7 ps at
    ss_cold and -5.3 ps at ff_cold, outside its 5 ps.
 
+   SMP held at VDD between holds, by a 2 um pull-up gated by ARM and a pull-down through a 10 um
+   device gated by ARM in series with the REP-gated one (runs smp2_sign, smp2_latch and smp2_ap
+   in a working copy, not kept), took SMP to 1.54 V before the hold at ss_cold and cut the error
+   at trim 0 to +14.3 mV at code 1 and +1.5 mV at code 2 (code 1 still read positive). The series
+   pull-down slowed SMP's fall, so the aperture row lead went to -5.5 ps at tt, -32.6 at ss_hot,
+   -31.6 at ss_cold and -7.7 at ff_cold, and offset_mean to -26.8 mV at ff_cold; not taken.
+
 Fix
    None yet. SMP must reach VDD through the tracking half at -40 C without loading the replica;
    with that, the aperture and the sloped-drain rows are to be met again. The hold's error on a falling drain is pending as latch_slope; pout, de, vpk and
