@@ -49,7 +49,37 @@ Cause, measured on the core
    pull-down slowed SMP's fall, so the aperture row lead went to -5.5 ps at tt, -32.6 at ss_hot,
    -31.6 at ss_cold and -7.7 at ff_cold, and offset_mean to -26.8 mV at ff_cold; not taken.
 
+   A stronger pull-up on SMP (runs w16_ssc, w16_ap, tap_ssc, tap_ap, c3_ssc, c3_ap, v_ssc and
+   v_ap in working copies of commit 645d570, not kept; the pa bench at ss_cold, trim 0, code 1
+   with the latch read, extracted switch, bank and last driver stage, schematic latch, nominal
+   sample, and the aperture bench at the four corners). SMP is its highest value in the 250 ps
+   before the hold. The hold error is the held SNS - REF less its live value at the gate's 10 %
+   crossing; the baseline's is +52.6 mV, with
+   the aperture row lead at +2.5, -1.0, +0.7 and -3.4 ps at tt, ss_hot, ss_cold and ff_cold.
+
+   =====================================================  ======  ======  ==============================
+   change                                                 SMP     hold    lead (ps), tt / ss_hot /
+                                                          (V)     (mV)    ss_cold / ff_cold
+   =====================================================  ======  ======  ==============================
+   series pair 16 um, gated by REP                        1.53    +4.8    -13.4 / -21.9 / -26.1 / -14.1
+   same, replica scaled to its load, SMP pull-down 5 um   1.57    +13.0   -0.9 / -6.1 / -11.2 / -5.4
+   same, SMP pull-down 7 um                               1.57    +29.5   +5.7 / +0.4 / -6.3 / -2.6
+   same, SMP pull-down 10 um                              1.56    +54.0   +10.8 / +6.7 / -1.7 / +3.0
+   16 um pull-up gated by TAP                             0.79    +128.8  +9.4 / +39.4 / -39.3 / +1.8
+   =====================================================  ======  ======  ==============================
+
+   Code 1 read positive in every one. The wider pull-up loads REP or fights the pull-down, and
+   the delay it adds grows toward ss_cold, so the sample instant spreads by 10 to 13 ps over the
+   corners against the row's 10 ps window. A faster pull-down restores the timing but its fast
+   fall kicks both held nodes 120 to 160 mV down, the REF side about 40 mV more than the SNS
+   side, which is still falling. Gated by TAP the pull-up is cut two stages before REP rises and
+   SMP stops at 0.79 V.
+
 Fix
-   None yet. SMP must reach VDD through the tracking half at -40 C without loading the replica;
-   with that, the aperture and the sloped-drain rows are to be met again. The hold's error on a falling drain is pending as latch_slope; pout, de, vpk and
-   func_range carry the figures in the pending list.
+   None yet. SMP must reach VDD through the tracking half at -40 C without loading the replica
+   and without an unequal kick at its fall; the five sizings above show that the track-and-hold
+   as drawn does not give both, so the next step is a change of the sign path itself (for
+   example bottom-plate sampling, so that the switch's charge does not land on the held nodes),
+   which is a change of architecture and needs its own review. The hold's error on a falling
+   drain is pending as latch_slope; pout, de, vpk and func_range carry the figures in the
+   pending list.
