@@ -4,7 +4,7 @@ BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl netlist netlist-check study sim pytest signoff pending verdicts test logic-bench flow crossings code-map plots layout layout-plots
+.PHONY: all rtl netlist netlist-check study sim pytest signoff pending verdicts test logic-bench flow crossings code-map map-model plots layout layout-plots
 
 all: rtl
 
@@ -85,6 +85,12 @@ crossings: rtl layout $(VENV)
 # minutes on 8 cores), labelled with the commit it ran on
 code-map: rtl layout $(VENV)
 	$(PYTHON) benches/code_map.py doc/code_map.md --label $$(git describe --always --dirty) --out $(BUILD)/code_map
+
+# the model against that map at ss_cold and ff_cold, one corner at a time (four pa runs and 64
+# model solves a corner), labelled with the commit it ran on; MAP_CORNERS=tt,ss_hot for the others
+MAP_CORNERS ?= ss_cold,ff_cold
+map-model: rtl layout $(VENV)
+	$(PYTHON) benches/map_model.py doc/map_model.md --corners $(MAP_CORNERS) --label $$(git describe --always --dirty) --out $(BUILD)/map_model
 
 # datasheet curve: forced-code sweep at tt
 plots: rtl layout $(VENV)

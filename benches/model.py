@@ -46,7 +46,7 @@ def gate_bias(index):
     return f"{{vdd*{index}/{BIASES - 1}}}"
 
 
-def blocks_deck(folder, mim_side):
+def blocks_deck(folder, mim_side, codes=CODES):
     body = ["vbit bit_high 0 {vdd}",
             "vvd vd 0 {vdrain}",
             ""]
@@ -57,7 +57,7 @@ def blocks_deck(folder, mim_side):
                  f"vprobe{index} probe{index} 0 {PROBE}",
                  f"xsw_gate{index} probe{index} gate{index} 0 pa_sw",
                  ""]
-    for code in CODES:
+    for code in codes:
         body += drain_node(code)
     omega = f"(2 * pi * {FREQUENCY:g})"
     body += ["* one MIM square of C2's size",
@@ -71,43 +71,51 @@ def blocks_deck(folder, mim_side):
              "print " + " ".join(f"g{index}_s" for index in range(BIASES)),
              f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
              *(f"let cgd{index}_f = imag(i(vprobe{index})) / {omega}" for index in range(BIASES)),
-             *(f"let c{code}_f = imag(-i(vdrain{code})) / {omega}" for code in CODES),
-             *(f"let loss{code}_s = real(-i(vdrain{code}))" for code in CODES),
+             *(f"let c{code}_f = imag(-i(vdrain{code})) / {omega}" for code in codes),
+             *(f"let loss{code}_s = real(-i(vdrain{code}))" for code in codes),
              f"let mim_f = imag(-i(vmim)) / {omega}",
              "print " + " ".join(f"cgd{index}_f" for index in range(BIASES)),
-             "print " + " ".join(f"c{code}_f loss{code}_s" for code in CODES) + " mim_f",
+             "print " + " ".join(f"c{code}_f loss{code}_s" for code in codes) + " mim_f",
              ".endc"]
     return decks.write(folder, "blocks", "blocks: switch, drain node and MIM for the model bench", "\n".join(body))
 
 
-def transistor_run(folder, code, drain_supply):
-    path = decks.write_bench("pa", folder, f"pa_code{code}", {"code": code}, "model", ["v(xcore.gate)"])
+def pa_run(folder, name, parameters, drain_supply, bench="model", probes=()):
+    """The pa bench's printed figures, its Pout, and its waveforms' last carrier period at the model's steps."""
+    path = decks.write_bench("pa", folder, name, parameters, bench, ["v(xcore.gate)", *probes])
     found = decks.figures(decks.simulate(path))
     if "on_fraction" not in found:
         raise RuntimeError(f"{path.name} printed no on_fraction")
-    time, columns = measure.read_columns(folder / f"pa_code{code}.dat", ["out", "idrain", "isupply", "gate"])
+    names = ["out", "idrain", "isupply", "gate", *probes]
+    time, columns = measure.read_columns(folder / f"{name}.dat", names)
     figures = measure.stage_figures(time, columns["out"], columns["idrain"], FREQUENCY, 20, drain_supply)
 
-    # last carrier period of the gate, at the model's steps
+    # last carrier period, at the model's steps
     instants = time[-1] - (1 - np.linspace(0, 1, POINTS + 1)) / FREQUENCY
-    return figures["pout_dbm"], found["on_fraction"], np.interp(instants, time, columns["gate"])
+    periods = {name: np.interp(instants, time, columns[name]) for name in names[3:]}
+    return found, figures["pout_dbm"], periods
 
 
-def block_figures(folder):
+def transistor_run(folder, code, drain_supply):
+    found, pout, periods = pa_run(folder, f"pa_code{code}", {"code": code}, drain_supply)
+    return pout, found["on_fraction"], periods["gate"]
+
+
+def block_figures(folder, codes=CODES):
     _, mim_side = mim_squares(POINT.tank_c)
-    found = decks.figures(decks.simulate(blocks_deck(folder, mim_side)))
+    found = decks.figures(decks.simulate(blocks_deck(folder, mim_side, codes)))
     names = ["mim_f", *(f"g{index}_s" for index in range(BIASES)), *(f"cgd{index}_f" for index in range(BIASES)),
-             *(f"c{code}_f" for code in CODES), *(f"loss{code}_s" for code in CODES)]
+             *(f"c{code}_f" for code in codes), *(f"loss{code}_s" for code in codes)]
     missing = [name for name in names if name not in found]
     if missing:
         raise RuntimeError(f"the block deck printed no {', '.join(missing)}")
     switch = {"conductance": [found[f"g{index}_s"] for index in range(BIASES)],
               "transcapacitance": [found[f"cgd{index}_f"] for index in range(BIASES)]}
-    shunts = {code: (found[f"c{code}_f"], found[f"loss{code}_s"]) for code in CODES}
+    shunts = {code: (found[f"c{code}_f"], found[f"loss{code}_s"]) for code in codes}
     return switch, found["mim_f"] / (MIM_AREA * (mim_side + MIM_GROWTH) ** 2), shunts
 
 
-def model_pout(drain_supply, mim, on_fraction, switch, shunt, gate):
+def model_circuit(drain_supply, mim, on_fraction, switch, shunt, gate):
     """C1 with the drain node's loss as its ESR, and the switch driven by the transistor stage's own gate waveform."""
     capacitance, loss = shunt
     omega = 2 * math.pi * FREQUENCY
@@ -116,8 +124,11 @@ def model_pout(drain_supply, mim, on_fraction, switch, shunt, gate):
     bias = np.linspace(0, float(os.environ["SIGNOFF_VDD"]), BIASES)
     conductance, injection = gated_switch(gate, 1 / FREQUENCY, bias, switch["conductance"], switch["transcapacitance"])
     # the drain loss grows about as f squared, so it enters as C1's series resistance
-    circuit = replace(circuit, shunt_esr=loss / (omega * capacitance) ** 2, conductance=conductance, injection=injection)
-    return solve(circuit).pout_dbm
+    return replace(circuit, shunt_esr=loss / (omega * capacitance) ** 2, conductance=conductance, injection=injection)
+
+
+def model_pout(drain_supply, mim, on_fraction, switch, shunt, gate):
+    return solve(model_circuit(drain_supply, mim, on_fraction, switch, shunt, gate)).pout_dbm
 
 
 def main():

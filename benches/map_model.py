@@ -1,0 +1,368 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import model  # noqa: E402
+from pa_design import decks  # noqa: E402
+from pa_design.netlist import POINT  # noqa: E402
+from pa_design.match import _nodes  # noqa: E402
+from pa_design.network import solve  # noqa: E402
+
+CODES = range(16)
+TRIMS = range(4)
+RUN_CODE = 8
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLUMNS = {"v_on mV": "v_on", "v_start mV": "v_start", "Pout dBm": "pout"}
+POUT_LIMIT = 0.5
+CODE_LIMIT = 1
+ROW = re.compile(r"^\|(.*)\|\s*$")
+MAP_LABEL = re.compile(r"signoff run on (\S+?);")
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+class MapError(ValueError):
+    pass
+
+
+# transistor and AC runs at one corner
+
+def trim_deck(folder):
+    """pa_ltrim alone at each trim, driven from node a (port 1) and from the 50 ohm node (port 2)."""
+    body = ["vsupply supply 0 {vdd}",
+            "vvd vd 0 {vdrain}",
+            ""]
+    for trim in TRIMS:
+        bits = " ".join("supply" if trim >> bit & 1 else "0" for bit in range(2))
+        for port in (1, 2):
+            name = f"t{trim}p{port}"
+            body += [f"* trim {trim}, port {port} driven",
+                     f"va_{name} a_{name} 0 dc 0 ac {1 if port == 1 else 0}",
+                     f"vb_{name} b_{name} 0 dc 0 ac {1 if port == 2 else 0}",
+                     f"x{name} a_{name} b_{name} {bits} vd supply 0 pa_ltrim",
+                     ""]
+    names = []
+    lets = []
+    for trim in TRIMS:
+        for row, column, source in ((1, 1, "va_t{}p1"), (2, 1, "vb_t{}p1"), (1, 2, "va_t{}p2"), (2, 2, "vb_t{}p2")):
+            name = f"y{row}{column}_t{trim}"
+            lets += [f"let {name}_re = real(-i({source.format(trim)}))", f"let {name}_im = imag(-i({source.format(trim)}))"]
+            names += [f"{name}_re", f"{name}_im"]
+    body += [".control",
+             "set num_threads=1",
+             f"ac lin 1 {model.FREQUENCY:g} {model.FREQUENCY:g}",
+             *lets,
+             "print " + " ".join(names),
+             ".endc"]
+    return decks.write(folder, "trim", "trim: pa_ltrim two-port at each trim code for the map model", "\n".join(body))
+
+
+def trim_admittances(folder):
+    found = decks.figures(decks.simulate(trim_deck(folder)))
+    result = {}
+    for trim in TRIMS:
+        matrix = np.zeros((2, 2), dtype=complex)
+        for row in (1, 2):
+            for column in (1, 2):
+                name = f"y{row}{column}_t{trim}"
+                if f"{name}_re" not in found or f"{name}_im" not in found:
+                    raise RuntimeError(f"the trim deck printed no {name}")
+                matrix[row - 1, column - 1] = found[f"{name}_re"] + 1j * found[f"{name}_im"]
+        result[trim] = matrix
+    return result
+
+
+def trim_network(matrix, mim, match):
+    """The trim two-port, with Cm's fixed part, in the solver's form at f0: each port's shunt susceptance taken
+    out of La (node a) and Lb (node b), and a series Cm and ESR that give node a the two-port's own input
+    admittance with the network's node-b load behind it."""
+    omega = 2 * math.pi * model.FREQUENCY
+    fixed, _ = POINT.trim_sections()
+    two_port = matrix + 1j * omega * mim * fixed * np.array([[1, -1], [-1, 1]])
+    susceptance_a = (two_port[0, 0] + two_port[0, 1]).imag / omega
+    susceptance_b = (two_port[1, 1] + two_port[1, 0]).imag / omega
+    _, at_b, _ = _nodes(match, model.FREQUENCY)
+    load = sum(1 / branch for branch in at_b) + 1 / match.load
+    entry = two_port[0, 0] - two_port[0, 1] * two_port[1, 0] / (two_port[1, 1] + load)
+
+    la = 1 / (1 / match.la - omega**2 * susceptance_a)
+    lb = 1 / (1 / match.lb - omega**2 * susceptance_b)
+    if la <= 0 or lb <= 0:
+        raise RuntimeError("the trim's shunt capacitance outweighs La or Lb")
+    folded = replace(match, la=la, lb=lb)
+    _, at_b, _ = _nodes(folded, model.FREQUENCY)
+    series = 1 / (entry - 1j * omega * susceptance_a) - 1 / (sum(1 / branch for branch in at_b) + 1 / match.load)
+    # the two-port's shunt conductances are not in the solver, so their loss lands in the ESR
+    return {"match": replace(folded, cm=-1 / (omega * series.imag), cm_esr=series.real),
+            "shunt_a": susceptance_a, "shunt_b": susceptance_b,
+            "loss_a": (two_port[0, 0] + two_port[0, 1]).real, "loss_b": (two_port[1, 1] + two_port[1, 0]).real}
+
+
+def rising_value(times, gate, level, values):
+    """`values` where `gate` last rises through `level` in the period, linearly between samples."""
+    below = np.nonzero((gate[:-1] < level) & (gate[1:] >= level))[0]
+    if not len(below):
+        raise RuntimeError(f"the gate never rises through {level:.3f} V in the period")
+    index = below[-1]
+    share = (level - gate[index]) / (gate[index + 1] - gate[index])
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def transistor_runs(folder, drain_supply):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = pool.submit(model.block_figures, folder, CODES)
+        trims = pool.submit(trim_admittances, folder)
+        runs = {trim: pool.submit(model.pa_run, folder, f"pa_trim{trim}", {"code": RUN_CODE, "trim": trim}, drain_supply,
+                                  "map_model", ["v(drain)", "v(vdd)"]) for trim in TRIMS}
+        switch, mim, shunts = blocks.result()
+        matrices = trims.result()
+        return switch, mim, shunts, matrices, {trim: run.result() for trim, run in runs.items()}
+
+
+def run_corner():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    drain_supply = float(os.environ["SIGNOFF_VDRAIN"])
+    switch, mim, shunts, matrices, runs = transistor_runs(folder, drain_supply)
+
+    print(f"ron_ohm = {1 / switch['conductance'][-1]:.4g}")
+    print(f"mim_scale = {mim:.4g}")
+    for code in CODES:
+        print(f"shunt_c{code}_pf = {shunts[code][0] * 1e12:.4g}")
+        print(f"loss_c{code}_ms = {shunts[code][1] * 1e3:.4g}")
+    for trim in TRIMS:
+        found, pout, periods = runs[trim]
+        network = trim_network(matrices[trim], mim, POINT.circuit(mim=mim).match)
+        ideal_cm, ideal_esr = POINT.series_cm(trim, mim)
+        gate, drain = periods["gate"], periods["drain"]
+        start_level = periods["vdd"][-1] / 10
+        threshold = found["vth_sw_v"]
+        times = np.linspace(0, 1 / model.FREQUENCY, len(gate))
+        print(f"cm_t{trim}_pf = {network['match'].cm * 1e12:.4g}")
+        print(f"cm_esr_t{trim}_ohm = {network['match'].cm_esr:.4g}")
+        print(f"cm_ideal_t{trim}_pf = {ideal_cm * 1e12:.4g}")
+        print(f"cm_esr_ideal_t{trim}_ohm = {ideal_esr:.4g}")
+        print(f"shunt_a_t{trim}_ff = {network['shunt_a'] * 1e15:.4g}")
+        print(f"shunt_b_t{trim}_ff = {network['shunt_b'] * 1e15:.4g}")
+        print(f"loss_a_t{trim}_us = {network['loss_a'] * 1e6:.4g}")
+        print(f"loss_b_t{trim}_us = {network['loss_b'] * 1e6:.4g}")
+        print(f"on_fraction_t{trim} = {found['on_fraction']:.4g}")
+        print(f"vth_t{trim}_v = {threshold:.4g}")
+        print(f"pout_tx_t{trim}_dbm = {pout:.4g}")
+        print(f"v_start_tx_t{trim}_mv = {found['v_start_mv']:.4g}")
+        print(f"v_on_tx_t{trim}_mv = {found['v_on_mv']:.4g}")
+        print(f"v_start_tx_period_t{trim}_mv = {1e3 * rising_value(times, gate, start_level, drain):.4g}")
+
+        waveforms = [times, gate, drain]
+        for code in CODES:
+            circuit = model.model_circuit(drain_supply, mim, found["on_fraction"], switch, shunts[code], gate)
+            result = solve(replace(circuit, match=network["match"]))
+            if not math.isfinite(result.pout_dbm):
+                raise RuntimeError(f"no model output power at trim {trim}, code {code}")
+            print(f"pout_model_t{trim}_c{code}_dbm = {result.pout_dbm:.4g}")
+            print(f"v_start_model_t{trim}_c{code}_mv = {1e3 * rising_value(result.time, gate, start_level, result.drain):.4g}")
+            print(f"v_on_model_t{trim}_c{code}_mv = {1e3 * rising_value(result.time, gate, threshold, result.drain):.4g}")
+            waveforms.append(result.drain)
+        # one period of the transistor run's gate and drain and the model's drain at every code, for reading
+        np.savetxt(folder / f"drain_t{trim}.txt", np.column_stack(waveforms), fmt="%.6g",
+                   header="time gate drain_tx " + " ".join(f"drain_model_c{code}" for code in CODES))
+
+
+# comparison with the code map
+
+def read_map(text, corners):
+    """The code map's v_on, v_start and Pout for each (corner, trim, code) of `corners`, every one required."""
+    sections = {}
+    corner = None
+    header = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("## "):
+            corner = line[3:].strip()
+            if corner in sections:
+                raise MapError(f"line {number}: corner {corner} appears twice")
+            sections[corner] = {}
+            header = None
+            continue
+        match = ROW.match(line)
+        if not match or corner is None:
+            continue
+        cells = [cell.strip() for cell in match[1].split("|")]
+        if header is None:
+            header = cells
+            missing = [title for title in ("trim", "code", *COLUMNS) if title not in header]
+            if missing:
+                raise MapError(f"line {number}: the {corner} table has no {', '.join(missing)} column")
+            continue
+        if all(set(cell) <= set("-: ") for cell in cells):
+            continue
+        if len(cells) != len(header):
+            raise MapError(f"line {number}: {len(cells)} cells against {len(header)} columns")
+        row = dict(zip(header, cells))
+        try:
+            key = (int(row["trim"]), int(row["code"]))
+            values = {name: float(row[title]) for title, name in COLUMNS.items()}
+        except ValueError:
+            raise MapError(f"line {number}: not a row of numbers: {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise MapError(f"line {number}: a value is not finite")
+        if key in sections[corner]:
+            raise MapError(f"line {number}: {corner} trim {key[0]} code {key[1]} appears twice")
+        sections[corner][key] = values
+
+    table = {}
+    for corner in corners:
+        if corner not in sections:
+            raise MapError(f"the code map has no section for {corner}")
+        missing = [key for key in ((trim, code) for trim in TRIMS for code in CODES) if key not in sections[corner]]
+        if missing:
+            raise MapError(f"the code map's {corner} section has no trim {missing[0][0]} code {missing[0][1]}")
+        table[corner] = sections[corner]
+    return table
+
+
+def crossing(starts):
+    """Lowest code at which v_start is at or above 0 V with the code below it negative; "below" when no code
+    is negative, "above" when none reaches 0 V, "none" when it only falls through 0 V."""
+    codes = sorted(starts)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MapError("the codes of a crossing must run without a gap")
+    for code in codes:
+        if not math.isfinite(starts[code]):
+            raise MapError(f"v_start at code {code} is not finite")
+    for lower, upper in zip(codes, codes[1:]):
+        if starts[lower] < 0 <= starts[upper]:
+            return upper
+    if all(starts[code] >= 0 for code in codes):
+        return "below"
+    if all(starts[code] < 0 for code in codes):
+        return "above"
+    return "none"
+
+
+def crossing_error(first, second):
+    """Codes between two crossings, 0 when both lie outside the bank on the same side, None when they cannot be compared."""
+    if isinstance(first, int) and isinstance(second, int):
+        return abs(first - second)
+    if first == second:
+        return 0
+    return None
+
+
+def worst(errors):
+    """(error, key) of the largest magnitude, the first on a tie."""
+    if not errors:
+        raise MapError("nothing to compare")
+    key = max(errors, key=lambda name: abs(errors[name]))
+    return errors[key], key
+
+
+def read_figures(text, corner):
+    figures = {name: float(value) for name, value in FIGURE.findall(text)}
+    model_table = {}
+    for trim in TRIMS:
+        for code in CODES:
+            values = {}
+            for name in ("pout", "v_start", "v_on"):
+                figure = f"{name}_model_t{trim}_c{code}_{'dbm' if name == 'pout' else 'mv'}"
+                if figure not in figures or not math.isfinite(figures[figure]):
+                    raise MapError(f"{corner}: the model run printed no finite {figure}")
+                values[name] = figures[figure]
+            model_table[trim, code] = values
+    return model_table, figures
+
+
+def corner_lines(corner, model_table, map_table, figures):
+    lines = [f"## {corner}", ""]
+    summary = ["| trim | worst Pout error dB | at code | crossing, model | crossing, map | codes apart | Pout tx dBm (code 8) | Pout map dBm (code 8) |",
+               "|---|---|---|---|---|---|---|---|"]
+    failures = []
+    for trim in TRIMS:
+        errors = {code: model_table[trim, code]["pout"] - map_table[trim, code]["pout"] for code in CODES}
+        error, code = worst(errors)
+        model_crossing = crossing({code: model_table[trim, code]["v_start"] for code in CODES})
+        map_crossing = crossing({code: map_table[trim, code]["v_start"] for code in CODES})
+        apart = crossing_error(model_crossing, map_crossing)
+        summary.append(f"| {trim} | {error:+.2f} | {code} | {model_crossing} | {map_crossing} | "
+                       f"{'-' if apart is None else apart} | {figures[f'pout_tx_t{trim}_dbm']:.2f} | {map_table[trim, RUN_CODE]['pout']:.2f} |")
+        if abs(error) > POUT_LIMIT:
+            failures.append(f"Pout {error:+.2f} dB at trim {trim}, code {code}")
+        if apart is None or apart > CODE_LIMIT:
+            failures.append(f"crossing {model_crossing} against {map_crossing} at trim {trim}")
+    lines += summary + [""]
+    lines += ["| trim | code | v_start mV, model | v_start mV, map | v_on mV, model | v_on mV, map | Pout dBm, model | Pout dBm, map | Pout error dB |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for trim in TRIMS:
+        for code in CODES:
+            ours, theirs = model_table[trim, code], map_table[trim, code]
+            lines.append(f"| {trim} | {code} | {ours['v_start']:.0f} | {theirs['v_start']:.0f} | {ours['v_on']:.0f} | {theirs['v_on']:.0f} | "
+                         f"{ours['pout']:.2f} | {theirs['pout']:.2f} | {ours['pout'] - theirs['pout']:+.2f} |")
+    lines.append("")
+    return lines, failures
+
+
+def compare(corners, map_text, logs, label, run):
+    found = MAP_LABEL.search(map_text)
+    if not found:
+        raise MapError("the code map does not name the commit it was run on")
+    map_table = read_map(map_text, corners)
+    lines = [f"Generated by benches/map_model.py from run {run} on {label}: the model against the extracted core's "
+             f"transistor runs (forced-code map, code map of commit {found[1]}); do not edit.", ""]
+    failures = []
+    for corner in corners:
+        model_table, figures = read_figures(logs[corner], corner)
+        section, missed = corner_lines(corner, model_table, map_table[corner], figures)
+        lines += section
+        failures += [f"{corner}: {item}" for item in missed]
+    return lines, failures
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="map_model")
+    parser.add_argument("output")
+    parser.add_argument("--corners", default="ss_cold,ff_cold")
+    parser.add_argument("--map", default="doc/code_map.md")
+    parser.add_argument("--out", default="build/map_model")
+    parser.add_argument("--label", required=True, help="the commit or change the model ran on")
+    parser.add_argument("--from-logs", action="store_true", help="compare the logs already in --out, without running")
+    arguments = parser.parse_args()
+    corners = arguments.corners.split(",")
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        sys.exit(f"map_model: no corner {', '.join(unknown)}")
+
+    # one corner at a time, as each run already keeps two simulations going
+    command = ["signoff", "sim", "benches/map_model.toml", "map_model", "--corner", arguments.corners, "-j", "1", "--out", arguments.out]
+    done = subprocess.CompletedProcess(command, 0, "", "") if arguments.from_logs else subprocess.run(command, capture_output=True, text=True)
+    logs = {}
+    for corner in corners:
+        log = Path(arguments.out) / "spec" / "map_model" / corner / "command.log"
+        if not log.is_file():
+            sys.exit(f"map_model: no log for {corner} in {arguments.out} (signoff exit {done.returncode})\n{done.stdout}{done.stderr}")
+        logs[corner] = log.read_text(errors="replace")
+
+    try:
+        lines, failures = compare(corners, Path(arguments.map).read_text(), logs, arguments.label, Path(arguments.out).name)
+    except (MapError, OSError) as error:
+        sys.exit(f"map_model: {error}")
+    Path(arguments.output).write_text("\n".join(lines))
+    if done.returncode != 0:
+        sys.exit(f"map_model: signoff exit {done.returncode}\n{done.stdout}{done.stderr}")
+    for failure in failures:
+        print(f"miss: {failure}")
+    if failures:
+        sys.exit(f"map_model: the model misses the map in {len(failures)} places, see {arguments.output}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        main()
+    else:
+        decks.main_or_exit(run_corner)
