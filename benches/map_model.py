@@ -122,7 +122,7 @@ def transistor_runs(folder, drain_supply):
         blocks = pool.submit(model.block_figures, folder, CODES)
         trims = pool.submit(trim_admittances, folder)
         runs = {trim: pool.submit(model.pa_run, folder, f"pa_trim{trim}", {"code": RUN_CODE, "trim": trim}, drain_supply,
-                                  "map_model", ["v(drain)", "v(vdd)"]) for trim in TRIMS}
+                                  "map_model", {"drain": "v(drain)", "vdd": "v(vdd)"}) for trim in TRIMS}
         switch, mim, shunts = blocks.result()
         matrices = trims.result()
         return switch, mim, shunts, matrices, {trim: run.result() for trim, run in runs.items()}
@@ -340,12 +340,15 @@ def main():
 
     # one corner at a time, as each run already keeps two simulations going
     command = ["signoff", "sim", "benches/map_model.toml", "map_model", "--corner", arguments.corners, "-j", "1", "--out", arguments.out]
-    done = subprocess.CompletedProcess(command, 0, "", "") if arguments.from_logs else subprocess.run(command, capture_output=True, text=True)
+    if not arguments.from_logs:
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            sys.exit(f"map_model: signoff exit {done.returncode}\n{done.stdout}{done.stderr}")
     logs = {}
     for corner in corners:
         log = Path(arguments.out) / "spec" / "map_model" / corner / "command.log"
         if not log.is_file():
-            sys.exit(f"map_model: no log for {corner} in {arguments.out} (signoff exit {done.returncode})\n{done.stdout}{done.stderr}")
+            sys.exit(f"map_model: no log for {corner} in {arguments.out}")
         logs[corner] = log.read_text(errors="replace")
 
     try:
@@ -353,8 +356,6 @@ def main():
     except (MapError, OSError) as error:
         sys.exit(f"map_model: {error}")
     Path(arguments.output).write_text("\n".join(lines))
-    if done.returncode != 0:
-        sys.exit(f"map_model: signoff exit {done.returncode}\n{done.stdout}{done.stderr}")
     for failure in failures:
         print(f"miss: {failure}")
     if failures:

@@ -80,13 +80,15 @@ def blocks_deck(folder, mim_side, codes=CODES):
     return decks.write(folder, "blocks", "blocks: switch, drain node and MIM for the model bench", "\n".join(body))
 
 
-def pa_run(folder, name, parameters, drain_supply, bench="model", probes=()):
-    """The pa bench's printed figures, its Pout, and its waveforms' last carrier period at the model's steps."""
-    path = decks.write_bench("pa", folder, name, parameters, bench, ["v(xcore.gate)", *probes])
+def pa_run(folder, name, parameters, drain_supply, bench="model", probes=None):
+    """The pa bench's printed figures, its Pout, and the last carrier period of the gate and each of `probes`
+    (name and vector) at the model's steps."""
+    probes = {"gate": "v(xcore.gate)", **(probes or {})}
+    path = decks.write_bench("pa", folder, name, parameters, bench, list(probes.values()))
     found = decks.figures(decks.simulate(path))
     if "on_fraction" not in found:
         raise RuntimeError(f"{path.name} printed no on_fraction")
-    names = ["out", "idrain", "isupply", "gate", *probes]
+    names = ["out", "idrain", "isupply", *probes]
     time, columns = measure.read_columns(folder / f"{name}.dat", names)
     figures = measure.stage_figures(time, columns["out"], columns["idrain"], FREQUENCY, 20, drain_supply)
 
