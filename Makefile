@@ -86,9 +86,9 @@ crossings: rtl layout $(VENV)
 code-map: rtl layout $(VENV)
 	$(PYTHON) benches/code_map.py doc/code_map.md --label $$(git describe --always --dirty) --out $(BUILD)/code_map
 
-# the model against that map at ss_cold and ff_cold, one corner at a time (four pa runs and 64
-# model solves a corner), labelled with the commit it ran on; MAP_CORNERS=tt,ss_hot for the others
-MAP_CORNERS ?= ss_cold,ff_cold
+# the model against that map, one corner at a time (four pa runs and 64 model solves a corner,
+# about 3 minutes on two cores), labelled with the commit it ran on
+MAP_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 map-model: rtl layout $(VENV)
 	$(PYTHON) benches/map_model.py doc/map_model.md --corners $(MAP_CORNERS) --label $$(git describe --always --dirty) --out $(BUILD)/map_model
 

@@ -80,3 +80,8 @@ def test_model_log_without_a_figure_fails():
                      for trim in range(4) for code in range(16) if (trim, code) != (2, 7))
     with pytest.raises(map_model.MapError, match="pout_model_t2_c7_dbm"):
         map_model.read_figures(text, "ss_cold")
+
+
+def test_interpolated_crossing():
+    assert map_model.crossing_point({2: -10.0, 3: 30.0}, 3) == pytest.approx(2.25)
+    assert map_model.crossing_point({0: 5.0, 1: 8.0}, "below") is None
