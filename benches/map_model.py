@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import model  # noqa: E402
 from pa_design import decks  # noqa: E402
 from pa_design.netlist import POINT  # noqa: E402
-from pa_design.match import _nodes  # noqa: E402
+from pa_design.match import node_branches  # noqa: E402
 from pa_design.network import solve  # noqa: E402
 
 CODES = range(16)
@@ -90,7 +90,7 @@ def trim_network(matrix, mim, match):
     two_port = matrix + 1j * omega * mim * fixed * np.array([[1, -1], [-1, 1]])
     susceptance_a = (two_port[0, 0] + two_port[0, 1]).imag / omega
     susceptance_b = (two_port[1, 1] + two_port[1, 0]).imag / omega
-    _, at_b, _ = _nodes(match, model.FREQUENCY)
+    _, at_b, _ = node_branches(match, model.FREQUENCY)
     load = sum(1 / branch for branch in at_b) + 1 / match.load
     entry = two_port[0, 0] - two_port[0, 1] * two_port[1, 0] / (two_port[1, 1] + load)
 
@@ -99,7 +99,7 @@ def trim_network(matrix, mim, match):
     if la <= 0 or lb <= 0:
         raise RuntimeError("the trim's shunt capacitance outweighs La or Lb")
     folded = replace(match, la=la, lb=lb)
-    _, at_b, _ = _nodes(folded, model.FREQUENCY)
+    _, at_b, _ = node_branches(folded, model.FREQUENCY)
     series = 1 / (entry - 1j * omega * susceptance_a) - 1 / (sum(1 / branch for branch in at_b) + 1 / match.load)
     # the two-port's shunt conductances are not in the solver, so their loss lands in the ESR
     return {"match": replace(folded, cm=-1 / (omega * series.imag), cm_esr=series.real),

@@ -50,7 +50,8 @@ def blocks_deck(folder, mim_side, codes=CODES):
     body = ["vbit bit_high 0 {vdd}",
             "vvd vd 0 {vdrain}",
             ""]
-    # both switch edges fall where the drain is near 0 V, so the switch is tabulated at a small drain voltage
+    # switch tabulated at a small drain voltage, as at turn-on; at turn-off the drain is already
+    # 0.15 to 0.7 V, where the table overstates the channel current
     for index in range(BIASES):
         body += [f"* switch at gate bias {index}, small drain voltage",
                  f"vgate{index} gate{index} 0 dc {gate_bias(index)} ac 1",

@@ -31,7 +31,7 @@ def _trap(match, s):
     return s * match.lt + match.esr(match.lt) + 1 / (s * match.ct)
 
 
-def _nodes(match, frequency, trap=True):
+def node_branches(match, frequency, trap=True):
     """Shunt branches at node a and node b, and the series Cm branch, at `frequency`."""
     s = 2j * math.pi * frequency
     at_a = [s * match.la + match.esr(match.la)]
@@ -43,13 +43,13 @@ def _nodes(match, frequency, trap=True):
 
 def input_impedance(match, frequency, trap=True):
     """Impedance looking into node a, the tank side of the Pi."""
-    at_a, at_b, series = _nodes(match, frequency, trap)
+    at_a, at_b, series = node_branches(match, frequency, trap)
     return _parallel(*at_a, series + _parallel(*at_b, match.load))
 
 
 def efficiency(match, frequency, trap=True):
     """Share of the power into node a that reaches the load."""
-    at_a, at_b, series = _nodes(match, frequency, trap)
+    at_a, at_b, series = node_branches(match, frequency, trap)
     z_b = _parallel(*at_b, match.load)
     z_a = _parallel(*at_a, series + z_b)
     power_in = (1 / z_a).real / 2

@@ -48,7 +48,7 @@ def test_trap_at_node_a_resonates_and_matches():
     design = match.design_pi(3.2, 2.44e9, 4.2, 12, trap_inductance=0.2e-9, trap_node="a")
     assert abs(match.input_impedance(design, 2.44e9) - 3.2) < 1e-4
     # the trap shorts node a at 2f0 through its ESR alone
-    at_a, _, _ = match._nodes(design, 4.88e9)
+    at_a, _, _ = match.node_branches(design, 4.88e9)
     assert at_a[1] == pytest.approx(design.esr(design.lt), abs=1e-6)
     with pytest.raises(classe.SizingError):
         match.design_pi(3.2, 2.44e9, 4.2, 12, trap_inductance=0.2e-9, trap_node="c")
