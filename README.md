@@ -37,12 +37,13 @@ before the tests.
 
 ## Results
 
-The figures below are from the whole run of `.ci/run` on a clean clone of commit e05739c with an
-empty HOME and the lock beside it (its CI run, 73 minutes on 8 cores), which repeats the CI run of
-commit 2df07a3 to the digits shown, with the switch, the bank and the last driver stage simulated from their
-extracted layouts and the other blocks from their schematics. It ended SIGNOFF OPEN for `classe_pa` (20 of 31 spec items passed, every miss on the pending list) and SIGNOFF PASS for `pa_sw`, `pa_bank` and `pa_drv_out`. The rows, limits and
-what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and
-`signoff/pending`.
+The figures below are from the whole run of `.ci/run` on a clean clone of commit 98f2f4c with an
+empty HOME and the lock beside it (its CI run, 94 minutes on 8 cores), which repeats the CI runs of
+commits e05739c and 2df07a3 to the digits shown, with the switch, the bank and the last driver stage
+simulated from their extracted layouts and the other blocks from their schematics. It ended SIGNOFF
+OPEN for `classe_pa` (21 of 33 spec items passed, every miss on the pending list) and SIGNOFF PASS
+for `pa_sw`, `pa_bank` and `pa_drv_out`. The rows, limits and what is still open are in
+`signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and `signoff/pending`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | status |
 |---|---|---|---|---|---|---|---|
@@ -59,8 +60,8 @@ what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.to
 | calibration done after start (ns) | | 614 | 254 | 609 | 608 | cal | |
 | sense bias within 5 mV after EN (ns) | at most 52 | 21.3 | 8.6 | 16.0 | 14.6 | sense | met |
 | latch trip, drain-referred (mV) | -22 to 22 | -5.1 | 3.8 | 1.9 | -6.9 | latch | met |
-| latch trip, drain falling at 10 and 25 mV/ps (mV) | -22 to 22 | -21.6, -45.1 | 31.8, 72.7 | 4.2, 13.7 | 28.3, 96.8 | latch | pending (run lslope) |
-| latch decision to the CLK_CAL rise that takes DEC (ns) | at least 0.5 | 4.78 | 4.35 | 2.17 | 4.95 | latch | met (runs lt_*) |
+| latch trip, drain falling at 10 and 25 mV/ps (mV) | -22 to 22 | -21.6, -45.1 | 31.8, 72.7 | 4.2, 13.7 | 28.3, 96.8 | latch | pending |
+| latch decision to the CLK_CAL rise that takes DEC (ns) | at least 0.5 | 4.78 | 4.35 | 2.17 | 4.95 | latch | met |
 | latch sampling instant ahead of the gate's start (ps) | -5 to 5 | 2.5 | 1.5 | 0.6 | -3.4 | aperture | met |
 | drain at the switch's threshold, code 8, trim 1 (mV) | -22 to 22 at tt | 254 | | | | pa | pending (zvs_code) |
 | switch gate, highest and lowest (V) | -0.1 to 1.98 | 1.832, -0.075 | 1.612, -0.094 | 1.650, -0.127 | 2.026, -0.045 | pa | pending |
@@ -69,11 +70,9 @@ what is still open are in `signoff/classe_pa.limits.toml`, `signoff/classe_pa.to
 | slowest bank or trim bit (ps) | at most 500 | 254 | 345 | 397 | 217 | bits | met |
 | setup and hold slack of the logic (ns) | at least 0 | 1.266 and 0.132 | | | | flow | met |
 
-The sloped-drain row is from run lslope (the latch bench's nominal sample at the four corners with
-the drain falling through turn-on, on commit c48c37f with that change, schematic latch).
-The decision row is from the latch bench's nominal sample at each corner (runs lt_tt, lt_ss_hot,
-lt_ss_cold and lt_ff_cold on the working tree of commit 5da9591 with the bench's decision prints,
-schematic latch), not from the CI run above; its other figures there repeat that run's trip.
+The sloped-drain and decision rows repeat, in that CI run, the figures of run lslope (on commit
+c48c37f with the sloped drain) and runs lt_tt, lt_ss_hot, lt_ss_cold and lt_ff_cold (on the working
+tree of commit 5da9591), the latch bench's nominal sample at each corner, schematic latch.
 At ss_cold the latch takes 2.4 ns from the lock for about 1 mV at its input and 3.50 ns at its
 slowest (0.015 mV).
 
@@ -109,6 +108,7 @@ three full SARs (about 630 ns), and the whole CI took 73 minutes on 8 cores, ove
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make code-map` | the forced-code map of the extracted core at every corner, trim and code (`doc/code_map.md`, about 35 minutes on 8 cores) |
+| `make map-model` | the model at every corner, trim and code against that map (`doc/map_model.md`, about 11 minutes on two cores) |
 | `make plots` | the datasheet's forced-code sweep at tt |
 
 `.ci/run` installs what the project uses (a local `.venv` with the packages in `requirements.txt`)
