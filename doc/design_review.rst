@@ -411,7 +411,13 @@ schematics.
      - high
      - Not fixed. A separate pull-up took SMP to 1.77 V at tt and 1.58 V at ss_cold with the hold
        instant within 5 ps, but moved the drain-referred trip to -24.4 mV at tt and left it
-       unsettled at ss_cold, so it was not taken (``doc/notes/smp_pull_up.rst``).
+       unsettled at ss_cold, so it was not taken (design note: sampling switches barely on at
+       ss_cold). Low-threshold hold switches, SMP held at VDD between holds and five sizings of a
+       stronger SMP pull-up were not taken either: each moved the aperture row lead outside
+       5 ps at some corner, or left an unequal kick at SMP's fall, and code 1 at ss_cold, trim 0
+       still read positive (runs lvt_*, smp2_*, w16_*, tap_*, c3_* and v_* of the pa bench with
+       the latch read and of the latch and aperture benches, schematic latch, working copies not
+       kept; design note: a correct sign made the calibration worse at ss_cold).
      - A draft latch bench with the drain falling about 9 mV/ps through turn-on, present latch:
        trip at -78.5 mV at tt and -60.2 mV at ss_cold (one sample each, schematic, not kept).
        The hold reads SNS about 10 ps early on a falling drain. The latch bench now has drains
