@@ -79,7 +79,8 @@ Pins
      - Function
    * - RF_IN
      - input
-     - carrier, 0 to VDD square wave at 2.44 GHz, 6 fF
+     - carrier, a 50 % square wave from 0 to VDD at 2.44 GHz, driven from 50 ohm with 30 ps
+       edges as in the benches, 6 fF
    * - EN
      - input
      - high runs the stage; low holds the switch off and stops the divider
@@ -114,18 +115,27 @@ Pins
      - output
      - carrier divided by 16, 152.5 MHz
 
+The tolerance to RF_IN's duty error is narrow at the slow corners and is not characterised. A
+carrier high for slightly more than half the period, such as one driven from a kit clock buffer,
+holds the switch on at ss_cold, so the stage stops switching; a shorter high time lowers Pout
+there.
+
 The calibration logic pa_cal has the ports clk, rst_n, start, ovr_en, ovr_code[3:0], ovr_trim[1:0],
 dec, code[3:0], trim[1:0], lat_en and done.
 
 Operating sequence
 ------------------
 
-1. Start the carrier at RF_IN.
-2. Raise EN. VD may be up already or rise after EN. EN's rise switches the drain sense's bias
+1. Hold EN low while the supplies rise. Raise it only once VDD is within 1.62 to 1.98 V and the
+   carrier runs. With EN high while VDD rises, the driver holds the switch on until it can
+   switch, the choke's current grows, and the drain rings far above 1.98 V once the driver
+   starts to switch.
+2. Start the carrier at RF_IN.
+3. Raise EN. VD may be up already or rise after EN. EN's rise switches the drain sense's bias
    nodes to their levels for VD for 15 ns (20 ns at ss_cold), so that the bias at the latch is
    within 5 mV from 8.6 to 21.3 ns after EN (sense bench at the four corners on commit dd77966,
    schematic sense). VD must be up within that time for the precharge to hold.
-3. Once VD has settled, release rst_n and raise start. The SAR reads the drain's sign only, so a
+4. Once VD has settled, release rst_n and raise start. The SAR reads the drain's sign only, so a
    calibration run while VD is still rising decides on offsets. The logic sets trim 0, waits
    8 cycles of CLK_CAL for the sense bias, then tries each code bit from the MSB. Each trial sets
    its new bit one cycle before it clears the old one, lets the bank settle for 2 cycles and keeps
@@ -161,14 +171,17 @@ Operating sequence
         - done
         - done
 
-4. To stop, bring VD to 0.2 V or below with the carrier running, then lower EN. The carrier may
+5. To stop, bring VD to 0.2 V or below with the carrier running, then lower EN. The carrier may
    stop only while EN is low.
 
 EN falling with the carrier running at full VD lets the choke ring with C2 and the drain reaches
 2.28 V at ff_cold (stop bench, ``vpk_en_first_v``). A carrier held high with EN high drives the
-drain to 12.3 V at ff_cold (``vpk_unsafe_v``). In the order above the drain stays at or below
-1.69 V (``vpk_v``, ``vpk_shutdown_v``, stop bench at every corner). All from run stop4 of commit
-dd77966, extracted switch, bank and last driver stage.
+drain to 12.3 V at ff_cold (``vpk_unsafe_v``). At code 8, trim 1, the only word the stop bench
+runs, the drain stays at or below 1.69 V in the order above (``vpk_v``, ``vpk_shutdown_v``, stop
+bench at every corner). All from run stop4 of commit dd77966, extracted switch, bank and last
+driver stage. At other words the peak through the same order is that of steady operation at the
+word: at ss_cold's calibrated word (code 0, trim 3) the steady peak is 2.003 V (code map of commit
+5da9591, extracted core), so the drain exceeds 1.98 V there.
 
 The safe override range was measured on the first network only and is not restated here.
 
@@ -177,7 +190,11 @@ Characteristics
 
 Calibrated from power-up with the logic in d_cosim (cal bench) with pa_sw, pa_bank and pa_drv_out
 from their extracted layouts and the other blocks from their schematics, in the CI run of commit
-e05739c, which repeats the CI run of commit 2df07a3 to the digits shown.
+e05739c, which repeats the CI run of commit 2df07a3 to the digits shown. The figures assume the
+cal bench's supply feed: VDD through 1 ohm and VD through 0.1 ohm, with a 1 nF bypass on VD at
+the choke, and a
+50 % carrier from 50 ohm with 30 ps edges. At ss_cold this feed leaves VDD at the pins below the
+corner's 1.62 V, and the calibrated word and Pout there depend on it.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +255,11 @@ e05739c, which repeats the CI run of commit 2df07a3 to the digits shown.
      -
 
 Pout, drain efficiency, the calibrated code at ss_cold and the peak at ss_cold and ff_cold miss
-their limits and stand in ``signoff/pending``. At ss_hot no trim and code reaches 8 dBm. At
+their limits and stand in ``signoff/pending``. At ss_hot no trim and code reaches 8 dBm, and Pout
+is also below 8 dBm at typical process at 85 C with VDD at 1.62 V and VD at 0.475 V. At ss_hot
+with the passives at their low corner the bank does not reach ZVS at any trim, and the
+calibration there ends at code 0 with Pout further below 8 dBm and drain efficiency below 30 %;
+these crossings are not in the table. At
 ss_cold the track-and-hold reads a falling drain about 10 ps early, so the SARs at trims 0 and 2
 end at code 0 and the search keeps trim 3. At ff_cold the search ends at trim 3, code 12, near
 that trim's crossing, and the run's peak drain voltage is 2.175 V against a steady 1.90 V at

@@ -85,9 +85,9 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - A stopped carrier with the switch held on grows the choke current.
      - high
      - EN forces G_PRE high and GATE low, and stops the divider. rst_n asserts asynchronously.
-     - stop bench at every corner (carrier held 20 ns at each level behind EN in the datasheet's
-       order, and once with EN left high): at most 1.79 V in the datasheet's order, 11.2 V at
-       ff_cold with EN left high. Logic reset test with the clock held: ``reset_x = 0``
+     - stop bench at every corner, code 8, trim 1 only (carrier held 20 ns at each level behind
+       EN in the datasheet's order, and once with EN left high): at most 1.79 V in the datasheet's
+       order, 11.2 V at ff_cold with EN left high. Logic reset test with the clock held: ``reset_x = 0``
        (``make logic-bench``).
    * - R10
      - Driver power exceeds its budget.
@@ -118,7 +118,8 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
        ``doc/notes/shutdown_ring.rst``.
      - EN falling at full VD reaches 2.36 V at ff_cold (stop bench ``vpk_en_first_v``). The
        datasheet now brings VD to 0.2 V or below before EN falls, and the stop bench's
-       ``vpk_shutdown_v`` (EN falling at four carrier phases in that order) is at most 1.18 V,
+       ``vpk_shutdown_v`` (EN falling at four carrier phases in that order, code 8, trim 1) is at
+       most 1.18 V,
        held by the project row ``shutdown_vpk``.
    * - S3
      - The latch offset budget is broken at 8 mV, and calibration runs only with a nominal latch.

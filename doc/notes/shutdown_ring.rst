@@ -14,6 +14,6 @@ Cause
 
 Fix
    The datasheet's order brings VD to 0.2 V or below with the carrier running before EN falls. In
-   that order the stop bench reads at most 1.19 V at shutdown and 1.79 V through carrier stops and
-   restarts, held by the rows ``shutdown_vpk`` and ``stop_vpk`` (CI run, schematic). An abort at full
+   that order the stop bench, which runs code 8, trim 1 only, reads at most 1.19 V at shutdown
+   and 1.79 V through carrier stops and restarts, held by the rows ``shutdown_vpk`` and ``stop_vpk`` (CI run, schematic). An abort at full
    VD still reaches 2.36 V (``vpk_en_first_v``) and stays pending as ``shutdown_damping``.

@@ -42,7 +42,10 @@ empty HOME and the lock beside it (its CI run, 94 minutes on 8 cores), which rep
 commits e05739c and 2df07a3 to the digits shown, with the switch, the bank and the last driver stage
 simulated from their extracted layouts and the other blocks from their schematics. It ended SIGNOFF
 OPEN for `classe_pa` (21 of 33 spec items passed, every miss on the pending list) and SIGNOFF PASS
-for `pa_sw`, `pa_bank` and `pa_drv_out`. The rows, limits and what is still open are in
+for `pa_sw`, `pa_bank` and `pa_drv_out`. The benches feed VDD through 1 ohm and VD through
+0.1 ohm with a 1 nF bypass on VD at the choke, and drive a 50 % carrier from 50 ohm with 30 ps
+edges. At ss_cold this feed leaves VDD at the pins below the corner's 1.62 V, and the calibrated
+word and Pout there depend on it. The rows, limits and what is still open are in
 `signoff/classe_pa.limits.toml`, `signoff/classe_pa.toml` and `signoff/pending`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | status |
@@ -82,7 +85,10 @@ gate's rise, the sign path's instant, between codes 4 and 5 at tt, trim 1 (the C
 code 5), between codes 2 and 3 at ss_hot, trim 0 (code 1), between codes 1 and 2 at ss_cold,
 trim 0, and between codes 13 and 14 at ff_cold, trim 3 (code 12); the steady figures at the
 calibrated codes repeat the CI run's within 0.04 dB. At ss_hot no trim and code reaches 8 dBm (best
-7.58 dBm at trim 0, code 3), which waits for the re-size of the output stage. At ss_cold trim 0
+7.58 dBm at trim 0, code 3), which waits for the re-size of the output stage. Pout is also below
+8 dBm at typical process at 85 C with VDD at 1.62 V and VD at 0.475 V, and at ss_hot with the
+passives at their low corner the bank reaches ZVS at no trim and the calibration ends at code 0,
+with Pout further below 8 dBm and drain efficiency below 30 %. At ss_cold trim 0
 gives 8.69 to 8.76 dBm at codes 0 to 2, but there the track-and-hold does not follow SNS (its
 gate SMP reaches only 1.15 V) and holds it 45 to 62 mV above its value at the gate's start, about
 100 to 140 mV at the drain (run sg: the pa bench with the latch enabled at forced codes, extracted
