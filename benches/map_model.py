@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import model  # noqa: E402
 from pa_design import decks  # noqa: E402
 from pa_design.netlist import POINT  # noqa: E402
-from pa_design.match import node_branches  # noqa: E402
-from pa_design.network import solve  # noqa: E402
 
 CODES = range(16)
 TRIMS = range(4)
@@ -36,77 +33,6 @@ class MapError(ValueError):
 
 # transistor and AC runs at one corner
 
-def trim_deck(folder):
-    """pa_ltrim alone at each trim, driven from node a (port 1) and from the 50 ohm node (port 2)."""
-    body = ["vsupply supply 0 {vdd}",
-            "vvd vd 0 {vdrain}",
-            ""]
-    for trim in TRIMS:
-        bits = " ".join("supply" if trim >> bit & 1 else "0" for bit in range(2))
-        for port in (1, 2):
-            name = f"t{trim}p{port}"
-            body += [f"* trim {trim}, port {port} driven",
-                     f"va_{name} a_{name} 0 dc 0 ac {1 if port == 1 else 0}",
-                     f"vb_{name} b_{name} 0 dc 0 ac {1 if port == 2 else 0}",
-                     f"x{name} a_{name} b_{name} {bits} vd supply 0 pa_ltrim",
-                     ""]
-    names = []
-    lets = []
-    for trim in TRIMS:
-        for row, column, source in ((1, 1, "va_t{}p1"), (2, 1, "vb_t{}p1"), (1, 2, "va_t{}p2"), (2, 2, "vb_t{}p2")):
-            name = f"y{row}{column}_t{trim}"
-            lets += [f"let {name}_re = real(-i({source.format(trim)}))", f"let {name}_im = imag(-i({source.format(trim)}))"]
-            names += [f"{name}_re", f"{name}_im"]
-    body += [".control",
-             "set num_threads=1",
-             f"ac lin 1 {model.FREQUENCY:g} {model.FREQUENCY:g}",
-             *lets,
-             "print " + " ".join(names),
-             ".endc"]
-    return decks.write(folder, "trim", "trim: pa_ltrim two-port at each trim code for the map model", "\n".join(body))
-
-
-def trim_admittances(folder):
-    found = decks.figures(decks.simulate(trim_deck(folder)))
-    result = {}
-    for trim in TRIMS:
-        matrix = np.zeros((2, 2), dtype=complex)
-        for row in (1, 2):
-            for column in (1, 2):
-                name = f"y{row}{column}_t{trim}"
-                if f"{name}_re" not in found or f"{name}_im" not in found:
-                    raise RuntimeError(f"the trim deck printed no {name}")
-                matrix[row - 1, column - 1] = found[f"{name}_re"] + 1j * found[f"{name}_im"]
-        result[trim] = matrix
-    return result
-
-
-def trim_network(matrix, mim, match):
-    """The trim two-port, with Cm's fixed part, in the solver's form at f0: each port's shunt susceptance taken
-    out of La (node a) and Lb (node b), and a series Cm and ESR that give node a the two-port's own input
-    admittance with the network's node-b load behind it."""
-    omega = 2 * math.pi * model.FREQUENCY
-    fixed, _ = POINT.trim_sections()
-    two_port = matrix + 1j * omega * mim * fixed * np.array([[1, -1], [-1, 1]])
-    susceptance_a = (two_port[0, 0] + two_port[0, 1]).imag / omega
-    susceptance_b = (two_port[1, 1] + two_port[1, 0]).imag / omega
-    _, at_b, _ = node_branches(match, model.FREQUENCY)
-    load = sum(1 / branch for branch in at_b) + 1 / match.load
-    entry = two_port[0, 0] - two_port[0, 1] * two_port[1, 0] / (two_port[1, 1] + load)
-
-    la = 1 / (1 / match.la - omega**2 * susceptance_a)
-    lb = 1 / (1 / match.lb - omega**2 * susceptance_b)
-    if la <= 0 or lb <= 0:
-        raise RuntimeError("the trim's shunt capacitance outweighs La or Lb")
-    folded = replace(match, la=la, lb=lb)
-    _, at_b, _ = node_branches(folded, model.FREQUENCY)
-    series = 1 / (entry - 1j * omega * susceptance_a) - 1 / (sum(1 / branch for branch in at_b) + 1 / match.load)
-    # the two-port's shunt conductances are not in the solver, so their loss lands in the ESR
-    return {"match": replace(folded, cm=-1 / (omega * series.imag), cm_esr=series.real),
-            "shunt_a": susceptance_a, "shunt_b": susceptance_b,
-            "loss_a": (two_port[0, 0] + two_port[0, 1]).real, "loss_b": (two_port[1, 1] + two_port[1, 0]).real}
-
-
 def rising_value(times, gate, level, values):
     """`values` where `gate` last rises through `level` in the period, linearly between samples."""
     below = np.nonzero((gate[:-1] < level) & (gate[1:] >= level))[0]
@@ -120,27 +46,30 @@ def rising_value(times, gate, level, values):
 def transistor_runs(folder, drain_supply):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         blocks = pool.submit(model.block_figures, folder, CODES)
-        trims = pool.submit(trim_admittances, folder)
+        trims = pool.submit(model.trim_admittances, folder)
         runs = {trim: pool.submit(model.pa_run, folder, f"pa_trim{trim}", {"code": RUN_CODE, "trim": trim}, drain_supply,
                                   "map_model", {"drain": "v(drain)", "vdd": "v(vdd)"}) for trim in TRIMS}
-        switch, mim, shunts = blocks.result()
-        matrices = trims.result()
-        return switch, mim, shunts, matrices, {trim: run.result() for trim, run in runs.items()}
+        blocks, matrices = blocks.result(), trims.result()
+        runs = {trim: run.result() for trim, run in runs.items()}
+        models = {(trim, code): pool.submit(model.model_word, folder, trim, code, drain_supply, blocks, matrices, runs[trim])
+                  for trim in TRIMS for code in CODES}
+        return blocks, matrices, runs, {word: job.result() for word, job in models.items()}
 
 
 def run_corner():
     folder = Path(os.environ["SIGNOFF_DIR"])
     drain_supply = float(os.environ["SIGNOFF_VDRAIN"])
-    switch, mim, shunts, matrices, runs = transistor_runs(folder, drain_supply)
+    blocks, matrices, runs, models = transistor_runs(folder, drain_supply)
+    table, mim, shunts = blocks
 
-    print(f"ron_ohm = {1 / switch['conductance'][-1]:.4g}")
+    print(f"ron_ohm = {1 / table.at([table.gates[-1]], [0.01])[0][0]:.4g}")
     print(f"mim_scale = {mim:.4g}")
     for code in CODES:
         print(f"shunt_c{code}_pf = {shunts[code][0] * 1e12:.4g}")
         print(f"loss_c{code}_ms = {shunts[code][1] * 1e3:.4g}")
     for trim in TRIMS:
         found, pout, periods = runs[trim]
-        network = trim_network(matrices[trim], mim, POINT.circuit(mim=mim).match)
+        network = model.trim_network(matrices[trim], mim, POINT.circuit(mim=mim).match)
         ideal_cm, ideal_esr = POINT.series_cm(trim, mim)
         gate, drain = periods["gate"], periods["drain"]
         start_level = periods["vdd"][-1] / 10
@@ -163,11 +92,11 @@ def run_corner():
 
         waveforms = [times, gate, drain]
         for code in CODES:
-            circuit = model.model_circuit(drain_supply, mim, found["on_fraction"], switch, shunts[code], gate)
-            result = solve(replace(circuit, match=network["match"]))
+            result = models[trim, code]["result"]
             if not math.isfinite(result.pout_dbm):
                 raise RuntimeError(f"no model output power at trim {trim}, code {code}")
             print(f"pout_model_t{trim}_c{code}_dbm = {result.pout_dbm:.4g}")
+            print(f"pout_model_ac_trim_t{trim}_c{code}_dbm = {models[trim, code]['first'].pout_dbm:.4g}")
             print(f"v_start_model_t{trim}_c{code}_mv = {1e3 * rising_value(result.time, gate, start_level, result.drain):.4g}")
             print(f"v_on_model_t{trim}_c{code}_mv = {1e3 * rising_value(result.time, gate, threshold, result.drain):.4g}")
             waveforms.append(result.drain)

@@ -7,6 +7,7 @@ import math
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 from scipy.linalg import expm
 
 from .classe import SizingError
@@ -262,17 +263,54 @@ def _steady(circuit, steps, times, v_b, supply, drain, losses, on):
                   drain[0], drain.max(), current, times, drain, output, dissipated, off)
 
 
-def gated_switch(gate, period, bias, conductance, transcapacitance):
-    """Switch conductance and drain injection over one period, from the gate voltage at the edges of equal steps.
+@dataclass(frozen=True)
+class SwitchTable:
+    """The switch's chord conductance (drain current over drain voltage) and gate-to-drain transcapacitance,
+    rows over gate voltage and columns over drain voltage, both ascending."""
+    gates: tuple
+    drains: tuple
+    conductance: tuple
+    transcapacitance: tuple
 
-    Each step takes the DC conductance at its mean gate voltage, and the injection is the gate-to-drain
-    transcapacitance times the gate's slew, so a rising edge pushes charge into the drain.
+    def at(self, gate, drain):
+        """Conductance and transcapacitance at each (gate, drain) pair, bilinear inside the table and held at
+        its edges outside."""
+        points = np.column_stack((np.clip(gate, self.gates[0], self.gates[-1]),
+                                  np.clip(drain, self.drains[0], self.drains[-1])))
+        grid = (np.asarray(self.gates), np.asarray(self.drains))
+        return (RegularGridInterpolator(grid, np.asarray(self.conductance))(points),
+                RegularGridInterpolator(grid, np.asarray(self.transcapacitance))(points))
+
+
+def table_switch(gate, drain, period, table):
+    """Switch conductance and drain injection over one period, from the gate at the edges of equal steps and
+    the drain at each step's middle.
+
+    The conductance is the chord I(vg, vd) / vd, so a solution whose drain repeats `drain` carries the
+    switch's own current; the injection is the transcapacitance at (vg, vd) times the gate's slew.
     """
     gate = np.asarray(gate, dtype=float)
     step = period / (len(gate) - 1)
-    middle = 0.5 * (gate[1:] + gate[:-1])
-    injection = np.interp(middle, bias, transcapacitance) * np.diff(gate) / step
-    return tuple(np.interp(middle, bias, conductance)), tuple(injection)
+    conductance, transcapacitance = table.at(0.5 * (gate[1:] + gate[:-1]), drain)
+    return tuple(conductance), tuple(transcapacitance * np.diff(gate) / step)
+
+
+def solve_switched(circuit, gate, table, passes=60, tolerance=1e-3):
+    """Steady state with the tabulated switch driven by `gate`: each pass takes every step's conductance and
+    transcapacitance at the drain voltage of the last pass, until the drain repeats within `tolerance` volts
+    at every step. Returns the result and the number of passes."""
+    period = 1 / circuit.frequency
+    # the first pass sees the drain at the table's smallest positive voltage, as a linear table would
+    drain = np.full(len(gate) - 1, min(value for value in table.drains if value > 0))
+    for count in range(1, passes + 1):
+        conductance, injection = table_switch(gate, drain, period, table)
+        result = solve(replace(circuit, conductance=conductance, injection=injection))
+        reached = 0.5 * (result.drain[1:] + result.drain[:-1])
+        if np.max(np.abs(reached - drain)) < tolerance:
+            return result, count
+        # half steps, as the chord conductance falls steeply where the channel pinches off
+        drain = 0.5 * (drain + reached)
+    raise SizingError(f"the switch's drain did not repeat within {tolerance * 1e3:g} mV in {passes} passes")
 
 
 def _harmonic(times, values, period, order):
