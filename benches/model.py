@@ -22,10 +22,12 @@ ROW_TRIM = 1
 CODES = (4, 8, 12)
 TRIMS = range(4)
 # the calibration at each corner: the trims its rule tries, in order, and the code each SAR ends at,
-# from the cal bench (run cal4 of commit dd77966; at tt, run cal_tt of commit cd88dbe). a SAR's words
-# are its four trials and its end
+# from the cal bench (run cal4 of commit dd77966; at tt, run cal_tt of commit 8925cec, where trim 2
+# ends at 8 or 9, which have the same trials). the words compared are every SAR's four trials and
+# the calibrated word; a SAR's end is one of its trials unless it is 0, and then the code moves on
+# to 8 without setting 0
 SEARCHES = {
-    "tt": ((0, 0), (2, 10), (1, 5)),
+    "tt": ((0, 0), (2, 9), (1, 5)),
     "ss_hot": ((0, 1),),
     "ss_cold": ((0, 0), (2, 0), (3, 0)),
     "ff_cold": ((0, 0), (2, 0), (3, 12)),
@@ -42,12 +44,12 @@ WIRE = re.compile(r"(?im)^cw_drain\s+drain\s+vss\s+(\S+)")
 
 
 def search_words(searches):
-    """Every (trim, code) that the SARs of `searches` set, in order, each once."""
+    """Every trial of the SARs of `searches`, then the calibrated word, in order, each once."""
     words = []
     for trim, end in searches:
         for bit in (3, 2, 1, 0):
             words.append((trim, end >> (bit + 1) << (bit + 1) | 1 << bit))
-        words.append((trim, end))
+    words.append(searches[-1])
     return list(dict.fromkeys(words))
 
 

@@ -17,11 +17,17 @@ def next_trim(trim, end):
     return None
 
 
-def test_a_sar_sets_its_four_trials_then_its_end():
+def test_a_sar_sets_its_four_trials_and_the_last_its_end():
     assert model.search_words([(0, 0)]) == [(0, 8), (0, 4), (0, 2), (0, 1), (0, 0)]
     assert model.search_words([(1, 5)]) == [(1, 8), (1, 4), (1, 6), (1, 5)]
     assert model.search_words([(3, 12)]) == [(3, 8), (3, 12), (3, 14), (3, 13)]
     assert model.search_words([(0, 15)]) == [(0, 8), (0, 12), (0, 14), (0, 15)]
+
+
+def test_a_sar_that_ends_at_0_before_another_trim_never_sets_0():
+    words = model.search_words([(0, 0), (2, 0), (3, 0)])
+    assert (0, 0) not in words and (2, 0) not in words
+    assert words[-1] == (3, 0)
 
 
 @pytest.mark.parametrize("corner", sorted(model.SEARCHES))
