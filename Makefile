@@ -86,8 +86,9 @@ crossings: rtl layout $(VENV)
 code-map: rtl layout $(VENV)
 	$(PYTHON) benches/code_map.py doc/code_map.md --label $$(git describe --always --dirty) --out $(BUILD)/code_map
 
-# the model against that map, one corner at a time (four pa runs and 64 model solves a corner,
-# about 3 minutes on two cores), labelled with the commit it ran on
+# the model against that map, every corner at once (four pa runs, 64 model solves and 64 transient
+# runs of pa_ltrim a corner, two at a time; about 25 minutes on 8 cores), labelled with the commit
+# it ran on
 MAP_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 map-model: rtl layout $(VENV)
 	$(PYTHON) benches/map_model.py doc/map_model.md --corners $(MAP_CORNERS) --label $$(git describe --always --dirty) --out $(BUILD)/map_model

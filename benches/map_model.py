@@ -257,11 +257,13 @@ def compare(corners, map_text, logs, label, run):
              f"transistor runs (forced-code map, code map of commit {found[1]}); do not edit.", "",
              "Every model figure comes from one run of the map_model bench at each corner on the commit above. It takes the",
              "drain node at all 16 codes and the load trim at each trim from AC runs of the extracted switch and bank and of",
-             "pa_ltrim, and the gate waveform and on-fraction of one pa run (extracted switch, bank and last driver stage) at",
-             f"code {RUN_CODE} for each trim. The map's figures are the transistor runs of the extracted core. The model must",
-             f"hold Pout within {POUT_LIMIT} dB of the map at every code and trim, and its crossing (the lowest code at which",
-             "v_start is at or above 0 V with the code below negative) must lie within one code of the map's. Below means",
-             "that no code is negative. The interpolated crossing is the linear zero of v_start between the two codes.",
+             "pa_ltrim, the switch over gate and drain voltage from DC and AC runs of the extracted switch, the trim's buffered",
+             "bits from a transient run of pa_ltrim at the model's node voltages, and the gate waveform and on-fraction of one",
+             f"pa run (extracted switch, bank and last driver stage) at code {RUN_CODE} for each trim. The map's figures are the",
+             f"transistor runs of the extracted core. The model must hold Pout within {POUT_LIMIT} dB of the map at every",
+             "code and trim, and its crossing (the lowest code at which v_start is at or above 0 V with the code below",
+             "negative) must lie within one code of the map's. Below means that no code is negative. The interpolated",
+             "crossing is the linear zero of v_start between the two codes.",
              "The causes of the misses are given in the design note on the model against the forced-code map.", ""]
     failures = []
     for corner in corners:
@@ -287,8 +289,8 @@ def main():
     if unknown:
         sys.exit(f"map_model: no corner {', '.join(unknown)}")
 
-    # one corner at a time, as each run already keeps two simulations going
-    command = ["signoff", "sim", "benches/map_model.toml", "map_model", "--corner", arguments.corners, "-j", "1", "--out", arguments.out]
+    # every corner at once, each keeping two simulations going
+    command = ["signoff", "sim", "benches/map_model.toml", "map_model", "--corner", arguments.corners, "-j", str(len(corners)), "--out", arguments.out]
     if not arguments.from_logs:
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0:

@@ -265,6 +265,14 @@ end at code 0 and the search keeps trim 3. At ff_cold the search ends at trim 3,
 that trim's crossing, and the run's peak drain voltage is 2.175 V against a steady 1.90 V at
 the final code. The peak at ss_cold is 1.982 V.
 
+The Python model (``benches/model.py``) solves the stage's periodic steady state with the
+extracted switch tabulated over gate and drain voltage, the drain node and the load trim from
+AC runs of the drawn blocks, and the trim's buffered bits from a transient run of pa_ltrim. Against
+pa runs of the core (extracted switch, bank and last driver stage) its Pout is within 0.16 dB at
+every word the calibration sets at the four corners (worst at ss_cold, trim 3, code 0, the
+calibrated word there, where the model is 0.16 dB low) and within 0.05 dB at codes 4, 8 and 12
+with trim 1 (run mw of commit e4ac390). Its sweeps over supply and temperature are not built yet.
+
 .. figure:: plots/code_sweep_tt.png
 
    Forced-code sweep at tt of the first network, schematic. It is kept until the sweep is rerun

@@ -88,9 +88,17 @@ Cause
    Pout than the same deck under the tool.
 
 Fix
-   None yet. The model needs the switch tabulated over gate and drain voltage, with each step's
-   conductance and transcapacitance taken from the drain voltage of the last solution until the
-   period repeats. For the bank's placement the drain's capacitance can be taken at the charge
-   over the swing. At ff_cold the off trim sections need their gates held harder than the kit
-   buffers hold them, which belongs with the open fix of an off section's conduction (finding
-   U4), or else the model takes the trim from a transient run.
+   The model now takes the switch over gate and drain voltage, solved until its drain repeats at
+   every step, and the trim with its buffered bits from a transient run of pa_ltrim at the model's
+   own node voltages (design note: the model read high at the words the calibration sets, while
+   its row held). The drain node's capacitance is still taken at VD, not over the swing.
+
+Result
+   Run map_model of commit e4ac390 (``doc/map_model.md``), against the same code map. Pout is
+   within 0.5 dB at every trim and code of every corner. The worst errors are -0.38 dB at tt,
+   -0.35 at ss_hot, -0.12 at ss_cold and -0.14 at ff_cold, each at code 0, where the gate of the
+   trim's code-8 run stands in for the code's own. The crossing lies within one code of the map's
+   at 14 of the 16 corners and trims, with the model's interpolated crossing 0.7 to 1.0 code below
+   the map's at most of them. It misses at tt, trim 1, where the model's v_start is 25 to 70 mV
+   above the map's at codes 0 to 6 and never falls below 0 V (the map crosses between codes 4 and
+   5), and at ss_hot, trim 0 (code 1 against 3). So the model is not yet fit to place the bank.

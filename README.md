@@ -56,7 +56,8 @@ word and Pout there depend on it. The rows, limits and what is still open are in
 | 4 efficiency gap to the best neighbour (points) | at most 3 | 1.05 | 1.52 | 1.47 | 0.54 | gap | met |
 | 5 second harmonic (dBc) | at most -30 at tt | -41.6 | | | | cal | met |
 | 6 latch offset sigma, 40 samples (mV) | at most 8 | 5.82 | | | | latch | met |
-| 7 model against transistors (dB) | at most 0.5 | 0.42 | 0.19 | 0.12 | 0.41 | model | met |
+| 7 model against transistors, codes 4, 8 and 12 at trim 1 (dB) | at most 0.5 | 0.015 | 0.039 | 0.047 | 0.035 | model | met |
+| model against transistors at every word the calibration sets (dB) | at most 0.5 | 0.034 | 0.025 | 0.156 | 0.027 | model | met |
 | calibrated code | 1 to 14 | 5 | 1 | 0 | 12 | cal | pending (func_range) |
 | calibrated trim | | 1 | 0 | 3 | 3 | cal | |
 | peak drain voltage over the run (V) | at most 1.98 | 1.81 | 1.62 | 1.982 | 2.175 | cal | pending |
@@ -72,6 +73,12 @@ word and Pout there depend on it. The rows, limits and what is still open are in
 | gate edge 20-80 % (ps) | at most 50 at tt | 58.6 | | | | drive | pending |
 | slowest bank or trim bit (ps) | at most 500 | 254 | 345 | 397 | 217 | bits | met |
 | setup and hold slack of the logic (ns) | at least 0 | 1.266 and 0.132 | | | | flow | met |
+
+Row 7 and the row below it come from run mw of commit e4ac390 (the model bench at the four corners,
+against pa runs of the core with the extracted switch, bank and last driver stage): the model
+takes the switch over gate and drain voltage and the load trim with its buffered bits, and is
+compared at every SAR trial and calibrated word of the calibration at each corner (design note:
+the model read high at the words the calibration sets, while its row held).
 
 The sloped-drain and decision rows repeat, in that CI run, the figures of run lslope (on commit
 c48c37f with the sloped drain) and runs lt_tt, lt_ss_hot, lt_ss_cold and lt_ff_cold (on the working
@@ -114,7 +121,7 @@ three full SARs (about 630 ns), and the whole CI took 73 minutes on 8 cores, ove
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make code-map` | the forced-code map of the extracted core at every corner, trim and code (`doc/code_map.md`, about 35 minutes on 8 cores) |
-| `make map-model` | the model at every corner, trim and code against that map (`doc/map_model.md`, about 11 minutes on two cores) |
+| `make map-model` | the model at every corner, trim and code against that map (`doc/map_model.md`, about 25 minutes on 8 cores) |
 | `make plots` | the datasheet's forced-code sweep at tt |
 
 `.ci/run` installs what the project uses (a local `.venv` with the packages in `requirements.txt`)
