@@ -192,9 +192,8 @@ Calibrated from power-up with the logic in d_cosim (cal bench) with pa_sw, pa_ba
 from their extracted layouts and the other blocks from their schematics, in the CI run of commit
 e05739c, which repeats the CI run of commit 2df07a3 to the digits shown. The figures assume the
 cal bench's supply feed: VDD through 1 ohm and VD through 0.1 ohm, with a 1 nF bypass on VD at
-the choke, and a
-50 % carrier from 50 ohm with 30 ps edges. At ss_cold this feed leaves VDD at the pins below the
-corner's 1.62 V, and the calibrated word and Pout there depend on it.
+the choke, and a 50 % carrier from 50 ohm with 30 ps edges. At ss_cold this feed leaves VDD at
+the pins below the corner's 1.62 V, and the calibrated word and Pout there depend on it.
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +258,8 @@ their limits and stand in ``signoff/pending``. At ss_hot no trim and code reache
 is also below 8 dBm at typical process at 85 C with VDD at 1.62 V and VD at 0.475 V. At ss_hot
 with the passives at their low corner the bank does not reach ZVS at any trim, and the
 calibration there ends at code 0 with Pout further below 8 dBm and drain efficiency below 30 %;
-these crossings are not in the table. At
-ss_cold the track-and-hold reads a falling drain about 10 ps early, so the SARs at trims 0 and 2
-end at code 0 and the search keeps trim 3. At ff_cold the search ends at trim 3, code 12, near
+these crossings are not in the table. At ss_cold the track-and-hold reads a falling drain about
+10 ps early, so the SARs at trims 0 and 2 end at code 0 and the search keeps trim 3. At ff_cold the search ends at trim 3, code 12, near
 that trim's crossing, and the run's peak drain voltage is 2.175 V against a steady 1.90 V at
 the final code. The peak at ss_cold is 1.982 V.
 

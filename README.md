@@ -74,17 +74,17 @@ word and Pout there depend on it. The rows, limits and what is still open are in
 | slowest bank or trim bit (ps) | at most 500 | 254 | 345 | 397 | 217 | bits | met |
 | setup and hold slack of the logic (ns) | at least 0 | 1.266 and 0.132 | | | | flow | met |
 
-Row 7 and the row below it come from run mw of commit e4ac390 (the model bench at the four corners,
-against pa runs of the core with the extracted switch, bank and last driver stage): the model
-takes the switch over gate and drain voltage and the load trim with its buffered bits, and is
-compared at every SAR trial and calibrated word of the calibration at each corner (design note:
-the model read high at the words the calibration sets, while its row held).
-
 The sloped-drain and decision rows repeat, in that CI run, the figures of run lslope (on commit
 c48c37f with the sloped drain) and runs lt_tt, lt_ss_hot, lt_ss_cold and lt_ff_cold (on the working
 tree of commit 5da9591), the latch bench's nominal sample at each corner, schematic latch.
 At ss_cold the latch takes 2.4 ns from the lock for about 1 mV at its input and 3.50 ns at its
 slowest (0.015 mV).
+
+Row 7 and the row below it come from run mw of commit e4ac390 (the model bench at the four corners,
+against pa runs of the core with the extracted switch, bank and last driver stage): the model
+takes the switch over gate and drain voltage and the load trim with its buffered bits, and is
+compared at every SAR trial and calibrated word of the calibration at each corner (design note:
+the model read high at the words the calibration sets, while its row held).
 
 The forced-code map of the extracted core at every corner, trim and code (`doc/code_map.md`, one
 `make code-map` run on commit 5da9591, pa bench) puts the drain's crossing at the start of the
