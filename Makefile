@@ -47,15 +47,19 @@ study: $(VENV)
 sim: rtl layout $(VENV)
 	signoff sim signoff/classe_pa.toml cal --corner tt
 
+# the tests side by side, one a core: the logic bench's slips take a minute or more each
 pytest: $(VENV)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(shell nproc)
 
-# each run's output is kept, so that its verdict and failures can be printed again below the pending list
+# each run's output is kept, so that its verdict and failures can be printed again below the pending list;
+# four runs more than cores, for the gap bench's four, which wait while the cal bench makes the calibration
+# that both read
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) + 4 )))
 signoff: rtl layout $(VENV)
 	@mkdir -p $(BUILD); rm -f $(BUILD)/signoff-*.log; status=0; \
 	for config in $(CONFIGS); do \
 	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
-	  { signoff run $$config; echo "signoff exit $$?"; } 2>&1 | tee $$log; \
+	  { signoff run $$config -j $(SIGNOFF_JOBS); echo "signoff exit $$?"; } 2>&1 | tee $$log; \
 	  tail -1 $$log | grep -qx 'signoff exit 0' || status=1; \
 	done; exit $$status
 

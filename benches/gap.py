@@ -8,14 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pa_design import decks, measure  # noqa: E402
 
 
-def run(template, folder, name, parameters):
-    path = decks.write_bench(template, folder, name, parameters, "gap")
-    decks.simulate(path)
-    return folder / f"{name}.dat"
-
-
 def efficiency(data, drain_supply):
-    time, columns = measure.read_columns(data, ["out", "idrain", "isupply"])
+    time, columns = measure.read_columns(data, ["out", "idrain", "isupply", "gate"])
     return measure.stage_figures(time, columns["out"], columns["idrain"], 2.44e9, 20, drain_supply)["de_pct"]
 
 
@@ -30,16 +24,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     drain_supply, supply = float(os.environ["SIGNOFF_VDRAIN"]), float(os.environ["SIGNOFF_VDD"])
 
-    # only the final code and trim are read, so the calibration stops 2 ns after DONE, once the
-    # bits have settled (at most 0.4 ns, bits bench), not after the 40 ns the output figures need
-    calibration = run("cal", folder, "cal", {"t_after_done": "2n"})
+    # the cal bench's run at this corner (one run serves both benches), then the pa deck at the calibrated trim and
+    # the codes either side, as the model bench writes it, so that a word both benches need is run once
+    _, calibration = decks.calibration(folder, "gap")
     time, columns = measure.read_columns(calibration, ["out", "idrain", "isupply", "b0", "b1", "b2", "b3", "t0", "t1"])
     code = measure.code_of([columns[f"b{bit}"][-1] for bit in range(4)], supply)
     trim = measure.code_of([columns["t0"][-1], columns["t1"][-1]], supply)
 
     codes = [value for value in range(code - 2, code + 3) if 0 <= value <= 15]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        data = dict(zip(codes, pool.map(lambda value: run("pa", folder, f"pa_code{value}", {"code": value, "trim": trim}), codes)))
+        data = dict(zip(codes, pool.map(lambda value: decks.run_word(folder, trim, value, "gap")[1], codes)))
     efficiencies = {value: efficiency(path, drain_supply) for value, path in data.items()}
 
     for value in codes:

@@ -71,7 +71,10 @@ rdrain drain_src drain 1m
 
 .save v(gate) v(vdd) v(dec) v(dec_buf) v(lvl) v(sns) v(ref) v(xlatch.trk) v(supl) i(vsupl)
 .save v(clk_cal) v(xlatch.ev_b) v(xlatch.set_b) v(xlatch.reset_b)
-.tran 1p {tstop} 0 2p
+* largest time step: with a flat drain at turn-on the trip does not hang on the hold instant to a
+* picosecond, and 5 ps steps move it by 0.6 mV (typical corner, nominal sample); a sloped drain
+* turns 1 ps into 10 to 25 mV, so 2 ps, which 5 ps would move by 3.4 mV at 25 mV/ps
+.tran 1p {tstop} 0 {slope > 0 ? 2p : 5p}
 
 .control
 * short run to find the gate's 10 % crossing, the drain's turn-on

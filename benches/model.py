@@ -250,11 +250,15 @@ def pa_run(folder, name, parameters, drain_supply, bench="model", probes=None):
     (name and vector) at the model's steps."""
     probes = {"gate": "v(xcore.gate)", **(probes or {})}
     path = decks.write_bench("pa", folder, name, parameters, bench, list(probes.values()))
-    found = decks.figures(decks.simulate(path))
+    return pa_figures(decks.simulate(path), folder / f"{name}.dat", drain_supply, probes)
+
+
+def pa_figures(text, data, drain_supply, probes):
+    found = decks.figures(text)
     if "on_fraction" not in found:
-        raise RuntimeError(f"{path.name} printed no on_fraction")
+        raise RuntimeError(f"{data.stem} printed no on_fraction")
     names = ["out", "idrain", "isupply", *probes]
-    time, columns = measure.read_columns(folder / f"{name}.dat", names)
+    time, columns = measure.read_columns(data, names)
     figures = measure.stage_figures(time, columns["out"], columns["idrain"], FREQUENCY, PERIODS, drain_supply)
 
     # last carrier period, at the model's steps
@@ -264,7 +268,9 @@ def pa_run(folder, name, parameters, drain_supply, bench="model", probes=None):
 
 
 def word_run(folder, trim, code, drain_supply):
-    return pa_run(folder, f"pa_t{trim}_c{code}", {"code": code, "trim": trim}, drain_supply)
+    """pa_run at one word, written as the gap bench writes it, so that a word both benches need is run once."""
+    text, data = decks.run_word(folder, trim, code, "model")
+    return pa_figures(text, data, drain_supply, {"gate": "v(xcore.gate)"})
 
 
 # the model

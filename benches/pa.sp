@@ -6,6 +6,9 @@ pa: whole core at a forced code, 40 ns
 * of the forced code's drain (at its first hold after 28 ns); 0 leaves LAT_EN low, as after
 * calibration
 .param latch_on=0
+* largest time step: 2 ps for the drain at turn-on; the model and gap benches, which read output
+* power and efficiency, set 5 ps
+.param tmax=2p
 
 * forced code and trim through kit buffers
 vb0 b0_src 0 {vdd*(code-2*floor(code/2))}
@@ -32,16 +35,28 @@ xlclk clk_cal 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_1
 .save v(out) v(drain) v(xcore.gate) v(vdd) i(vdrain) i(vdd) i(vth_drain)
 .save v(node_a) v(xcore.xltrim.xs0.plate) v(xcore.xltrim.xs1.plate) v(xcore.xltrim.xs2.plate)
 .save v(dec) v(xcore.xlatch.trk) v(xcore.sns) v(xcore.ref) v(xcore.xlatch.sns_h) v(xcore.xlatch.ref_h) v(lat_en)
-.tran 1p 40n 0 2p
+.tran 1p 40n 0 {tmax}
 
 .control
-* the switch's threshold from a DC sweep of its copy, before the transient
+* the switch's threshold from DC sweeps of its copy, before the transient: its current with the
+* gate at VDD, then 1 % of that found on a 50 mV sweep and again on a 5 mV one 50 mV either side;
+* each point solves the whole core, so 59 points in place of one sweep's 400 save about a minute
 let vdd_level = @vth_gate[dc]
-dc vth_gate 0 2 5m
-let ith = -i(vth_drain)
-meas dc ion find ith at=$&vdd_level
+dc vth_gate $&vdd_level $&vdd_level 1
+let ion = -i(vth_drain)
+print ion
 let ith_on = 0.01*ion
-meas dc vth_sw when ith=$&ith_on
+set ith_on = "$&ith_on"
+dc vth_gate 0 $&vdd_level 50m
+let ith = -i(vth_drain)
+meas dc vth_near when ith=$ith_on
+let from = vth_near - 50m
+let to = vth_near + 50m
+set from = "$&from"
+set to = "$&to"
+dc vth_gate $from $to 5m
+let ith = -i(vth_drain)
+meas dc vth_sw when ith=$ith_on
 set vth = "$&vth_sw"
 run
 meas tran vpk_v max v(drain)

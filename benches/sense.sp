@@ -28,7 +28,9 @@ xlclk clk_cal 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_1
 
 .csparam t_en={t_en}
 .save v(drain) v(vd) v(xcore.gate) v(xcore.xlatch.trk) v(xcore.sns) v(xcore.ref) v(xcore.xsense.mean) v(xcore.xsense.level) v(vdd)
-.tran 2p {t_en+t_run} 0 2p
+* 5 ps steps: the bias at each hold moves by about 0.2 mV against 2 ps, and the settling time by
+* under 0.1 ps (typical corner), in half the time
+.tran 2p {t_en+t_run} 0 5p
 
 .control
 run

@@ -62,7 +62,9 @@ xout drain vd node_a out 0 pa_out
 rload out 0 50
 
 .save v(drain) i(vdrain)
-.tran 1p 112n 0 2p
+* 5 ps steps: the peaks read about 1 mV lower than with 2 ps (1.6450 against 1.6459 V, typical
+* corner), against hundreds of millivolts of margin, in less than half the time
+.tran 1p 112n 0 5p
 
 .control
 * datasheet order, stopped high then low
@@ -78,7 +80,7 @@ print vpk_v id_peak_ma
 alterparam en_hold = 1
 alterparam vd_frac = 1
 reset
-tran 1p 46n 0 2p
+tran 1p 46n 0 5p
 meas tran vpk_unsafe_v max v(drain)
 print vpk_unsafe_v
 
@@ -88,7 +90,7 @@ alterparam t_stop1 = 1u
 alterparam t_stop2 = 2u
 alterparam t_off1 = 20n
 reset
-tran 1p 30n 0 2p
+tran 1p 30n 0 5p
 meas tran vpk_en_first_v max v(drain) from=20n
 print vpk_en_first_v
 
@@ -100,7 +102,7 @@ foreach quarter 0 1 2 3
   set t_fall = $&t_fall
   alterparam t_off1 = $t_fall
   reset
-  tran 1p 30n 0 2p
+  tran 1p 30n 0 5p
   meas tran vpk_phase max v(drain) from=$t_fall
   if vpk_phase > $vpk_shutdown
     set vpk_shutdown = $&vpk_phase

@@ -1,5 +1,8 @@
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -60,6 +63,59 @@ def simulate(path):
     if done.returncode != 0 or ERROR.search(text):
         raise RuntimeError(f"ngspice failed on {path.name}; see {log}")
     return text
+
+
+def _content_key(path):
+    """The deck as ngspice reads it: its text less the title, with each included file (less its comments, which
+    name the bench) and the linked logic by content."""
+    def content(match):
+        return hashlib.sha256(re.sub(r"(?m)^\*.*\n", "", Path(match[1]).read_text()).encode()).hexdigest()
+
+    text = re.sub(r'(?m)^\.include\s+"([^"]+)"', content, path.read_text().split("\n", 1)[1])
+    digest = hashlib.sha256(text.encode())
+    for link in sorted(path.parent.glob("logic*")):
+        if f"./{link.name}" in text:
+            digest.update(link.resolve().read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def simulate_shared(path, outputs):
+    """simulate(path), run once for all the benches of one sign-off run that write the same deck under the same
+    name: the first to come runs it, and the others wait for it and take a copy of its log and `outputs`."""
+    store = Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "shared_runs"
+    store.mkdir(exist_ok=True)
+    key = f"{path.stem}_{_content_key(path)}"
+    files = [path.with_suffix(".log"), *(path.parent / name for name in outputs)]
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = store / key
+        if (kept / "done").is_file():
+            for file in files:
+                shutil.copyfile(kept / file.name, file)
+            (path.parent / f"{path.stem}.shared").write_text(f"copied from {kept}\n")
+            return path.with_suffix(".log").read_text(errors="replace")
+        text = simulate(path)
+        kept.mkdir(exist_ok=True)
+        for file in files:
+            shutil.copyfile(file, kept / file.name)
+        (kept / "done").write_text(f"run in {path.parent}\n")
+        return text
+
+
+def calibration(folder, bench):
+    """The cal deck at this corner, from power-up to 40 ns after DONE: its log's text and its wrdata file. The cal
+    and gap benches both read it, so a sign-off run makes it once a corner."""
+    path = write_bench("cal", folder, "cal", {}, bench)
+    return simulate_shared(path, ["cal.dat"]), folder / "cal.dat"
+
+
+def run_word(folder, trim, code, bench):
+    """The pa deck at one trim and code with the switch's gate saved, as the model and gap benches both run it: its
+    log's text and its wrdata file. Both read output power and efficiency, which 5 ps steps in place of the pa
+    bench's 2 ps move by 0.002 dB and 0.04 points at code 8, trim 1, typical corner."""
+    name = f"pa_t{trim}_c{code}"
+    path = write_bench("pa", folder, name, {"code": code, "trim": trim, "tmax": "5p"}, bench, ["v(xcore.gate)"])
+    return simulate_shared(path, [f"{name}.dat"]), folder / f"{name}.dat"
 
 
 def figures(text):

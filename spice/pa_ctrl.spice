@@ -38,15 +38,23 @@ xbuf_done done_a VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 * one buf_16 for every two bank units (one for B0) and for every trim section, so that each bit
 * reaches 90 % of VDD within 0.5 ns at ss_cold; a buf_2 on B3's eight units took 2 to 3 ns and
 * left the bank at a low code through a step
-xbuf_b3a B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
-xbuf_b3b B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
-xbuf_b3c B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
-xbuf_b3d B3_IN VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_16
-xbuf_b2a B2_IN VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_16
-xbuf_b2b B2_IN VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_16
-xbuf_b1 B1_IN VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_16
-xbuf_b0 B0_IN VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_16
-xbuf_t1a T1_IN VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_16
-xbuf_t1b T1_IN VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_16
-xbuf_t0 T0_IN VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_16
+* each group of buf_16 shares its input and output, so it is one pa_buf16 of that many cells
+xbuf_b3 B3_IN B3 VDD VSS pa_buf16 cells=4
+xbuf_b2 B2_IN B2 VDD VSS pa_buf16 cells=2
+xbuf_b1 B1_IN B1 VDD VSS pa_buf16 cells=1
+xbuf_b0 B0_IN B0 VDD VSS pa_buf16 cells=1
+xbuf_t1 T1_IN T1 VDD VSS pa_buf16 cells=2
+xbuf_t0 T0_IN T0 VDD VSS pa_buf16 cells=1
+.ends
+
+* the kit's sky130_fd_sc_hd__buf_16, `cells` of them side by side: its 44 transistors are 6 + 6
+* input and 16 + 16 output fingers of one size each, with no junction areas given, so each group
+* is one device of that many fingers (m). The same circuit in 4 devices in place of 44 a cell: the
+* cal deck solves 310 devices in place of 750, and 100 ns of it took 6 in place of 16 minutes at
+* the typical corner. The buffer's test holds its edges to the kit cell's within 0.1 ps.
+.subckt pa_buf16 A X VDD VSS cells=1
+xin  mid A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={6*cells}
+xip  mid A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m={6*cells}
+xon  X mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={16*cells}
+xop  X mid VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m={16*cells}
 .ends

@@ -138,7 +138,7 @@ off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 |---|---|
 | `spice/` | one block a file: the leaf cells, the core and control parents, the generated output network |
 | `layout/` | Magic Tcl scripts of the drawn blocks |
-| `benches/` | ngspice decks and the gap bench script |
+| `benches/` | ngspice decks and the scripts of the cal, gap and model benches |
 | `rtl/` | the SAR, its d_cosim wrapper and its Icarus benches |
 | `pa_design/` | class-E sizing, Pi match, network solver, sizing study, netlist writer and waveform measurement |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
