@@ -16,6 +16,11 @@ Drain sign latch: trip point with the real clock path and a class-E drain, found
 * drain slope through turn-on in mV/ps (0: the ideal drain, flat at turn-on); the servo's first
 * step grows with it, so that its reach (about 16 first steps) covers the trip a slope moves
 .param slope=0 tw=20p
+* largest time step: 5 ps for the trip on a flat drain (the mismatch samples), which it moves by
+* 0.6 mV against 2 ps (typical corner, nominal sample). The rows that read a sloped drain, where
+* 1 ps is 10 to 25 mV, or the decision's timing, where 5 ps lets a decision balanced within
+* 0.06 mV hang for 9.3 ns at ss_cold against 3.5 ns, set 2 ps
+.param tmax=5p
 * servo step per decision, 10 mV shrinking with a 100 ns time constant
 .param step0={10m*(1 + slope/5)} tau_step=100n
 
@@ -71,10 +76,7 @@ rdrain drain_src drain 1m
 
 .save v(gate) v(vdd) v(dec) v(dec_buf) v(lvl) v(sns) v(ref) v(xlatch.trk) v(supl) i(vsupl)
 .save v(clk_cal) v(xlatch.ev_b) v(xlatch.set_b) v(xlatch.reset_b)
-* largest time step: with a flat drain at turn-on the trip does not hang on the hold instant to a
-* picosecond, and 5 ps steps move it by 0.6 mV (typical corner, nominal sample); a sloped drain
-* turns 1 ps into 10 to 25 mV, so 2 ps, which 5 ps would move by 3.4 mV at 25 mV/ps
-.tran 1p {tstop} 0 {slope > 0 ? 2p : 5p}
+.tran 1p {tstop} 0 {tmax}
 
 .control
 * short run to find the gate's 10 % crossing, the drain's turn-on
