@@ -266,10 +266,10 @@ the final code. The peak at ss_cold is 1.982 V.
 The Python model (``benches/model.py``) solves the stage's periodic steady state with the
 extracted switch tabulated over gate and drain voltage, the drain node and the load trim from
 AC runs of the drawn blocks, and the trim's buffered bits from a transient run of pa_ltrim. Against
-pa runs of the core (extracted switch, bank and last driver stage) its Pout is within 0.16 dB at
-every word the calibration sets at the four corners (worst at ss_cold, trim 3, code 0, the
-calibrated word there, where the model is 0.16 dB low) and within 0.05 dB at codes 4, 8 and 12
-with trim 1 (run mw of commit e4ac390). Its sweeps over supply and temperature are not built yet.
+pa runs of the core (extracted switch, bank and last driver stage, 5 ps steps) its Pout is within
+0.15 dB at every word the calibration sets at the four corners (worst at ss_cold, trim 3, code 0,
+the calibrated word there, where the model is 0.15 dB low) and within 0.06 dB at codes 4, 8 and 12
+with trim 1 (CI run of commit f03e482). Its sweeps over supply and temperature are not built yet.
 
 .. figure:: plots/code_sweep_tt.png
 

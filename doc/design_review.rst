@@ -520,17 +520,13 @@ schematics.
    * - V12
      - CI grows past its aim.
      - medium
-     - The bank is simulated from its own extraction with its fingers summed per unit; the cal
-       bench stops 40 ns after DONE and runs at a 5 ps maximum step. The rest belongs to the next
-       re-size.
-     - pa at tt, extracted: 71 s against 98 s, Pout within 0.003 dB (commit 2cf4f7e). pa at a 5 ps maximum
-       step against 2 ps, at tt and ff_cold: Pout within 0.003 dB, v_start within 0.8 mV, drain peak
-       within 1 mV. cal at ss_hot: 16.5 against 26 minutes, the same code and trim, Pout within
-       0.012 dB (commit 9a2ef56).cal4 at ss_cold took 40 minutes with
-       seven runs on eight cores; tt passed 45 minutes. The klu solver: cal 688 to 2319 s a
-       corner against 951 to 3113 s, the same code and trim at every corner and Pout within
-       0.001 dB (CI run of commit e05739c against a whole run of commit d267258 here). The whole
-       CI took 73 minutes, over its aim (pending ``ci_time``).
+     - The bank is simulated from its own extraction with its fingers summed per unit, and the bit
+       drivers as pa_buf16, the kit's buf_16 with its fingers merged. The cal and gap benches
+       share one calibration run a corner, and the model and gap benches their pa runs at a word;
+       the pa deck finds its threshold from 59 DC points; 5 ps steps where a figure allows it
+       (design note: the CI ran past its two hours).
+     - The whole CI: 81 minutes on 8 cores in the CI run of commit f03e482, against more than
+       3 hours for commit 5b5f42a; over the 30-minute aim (pending ``ci_time``).
    * - W1
      - The error budget is in LSB of C1 but the drain's slope makes it several codes.
      - high

@@ -37,11 +37,12 @@ before the tests.
 
 ## Results
 
-The figures below are from the whole run of `.ci/run` on a clean clone of commit 98f2f4c with an
-empty HOME and the lock beside it (its CI run, 94 minutes on 8 cores), which repeats the CI runs of
-commits e05739c and 2df07a3 to the digits shown, with the switch, the bank and the last driver stage
-simulated from their extracted layouts and the other blocks from their schematics. It ended SIGNOFF
-OPEN for `classe_pa` (21 of 33 spec items passed, every miss on the pending list) and SIGNOFF PASS
+The figures below are from the whole run of `.ci/run` on a clean clone of commit f03e482 with an
+empty HOME and the lock beside it (its CI run, 81 minutes on 8 cores), with the switch, the bank and
+the last driver stage simulated from their extracted layouts and the other blocks from their
+schematics. They repeat the CI run of commit 98f2f4c to the digits shown except in rows 4, 6 and 7
+and the row below 7, whose benches now take 5 ps steps (design note: the CI ran past its two
+hours), and the peak drain voltage at ss_cold, 1.983 V against 1.982 V. It ended SIGNOFF OPEN for `classe_pa` (22 of 34 spec items passed, every miss on the pending list) and SIGNOFF PASS
 for `pa_sw`, `pa_bank` and `pa_drv_out`. The benches feed VDD through 1 ohm and VD through
 0.1 ohm with a 1 nF bypass on VD at the choke, and drive a 50 % carrier from 50 ohm with 30 ps
 edges. At ss_cold this feed leaves VDD at the pins below the corner's 1.62 V, and the calibrated
@@ -53,14 +54,14 @@ word and Pout there depend on it. The rows, limits and what is still open are in
 | 1 Pout after calibration (dBm) | at least 8 | 9.06 | 7.54 | 7.29 | 10.42 | cal | pending |
 | 2 drain efficiency (%) | at least 30 | 36.9 | 31.7 | 28.5 | 41.9 | cal | pending |
 | 3 total supply power (mW) | at most 70 at tt | 61.9 | | | | cal | met |
-| 4 efficiency gap to the best neighbour (points) | at most 3 | 1.05 | 1.52 | 1.47 | 0.54 | gap | met |
+| 4 efficiency gap to the best neighbour (points) | at most 3 | 1.05 | 1.51 | 1.47 | 0.53 | gap | met |
 | 5 second harmonic (dBc) | at most -30 at tt | -41.6 | | | | cal | met |
-| 6 latch offset sigma, 40 samples (mV) | at most 8 | 5.82 | | | | latch | met |
-| 7 model against transistors, codes 4, 8 and 12 at trim 1 (dB) | at most 0.5 | 0.015 | 0.039 | 0.047 | 0.035 | model | met |
-| model against transistors at every word the calibration sets (dB) | at most 0.5 | 0.034 | 0.025 | 0.156 | 0.027 | model | met |
+| 6 latch offset sigma, 40 samples (mV) | at most 8 | 5.78 | | | | latch | met |
+| 7 model against transistors, codes 4, 8 and 12 at trim 1 (dB) | at most 0.5 | 0.020 | 0.039 | 0.058 | 0.030 | model | met |
+| model against transistors at every word the calibration sets (dB) | at most 0.5 | 0.032 | 0.027 | 0.147 | 0.036 | model | met |
 | calibrated code | 1 to 14 | 5 | 1 | 0 | 12 | cal | pending (func_range) |
 | calibrated trim | | 1 | 0 | 3 | 3 | cal | |
-| peak drain voltage over the run (V) | at most 1.98 | 1.81 | 1.62 | 1.982 | 2.175 | cal | pending |
+| peak drain voltage over the run (V) | at most 1.98 | 1.81 | 1.62 | 1.983 | 2.175 | cal | pending |
 | calibration done after start (ns) | | 614 | 254 | 609 | 608 | cal | |
 | sense bias within 5 mV after EN (ns) | at most 52 | 21.3 | 8.6 | 16.0 | 14.6 | sense | met |
 | latch trip, drain-referred (mV) | -22 to 22 | -5.1 | 3.8 | 1.9 | -6.9 | latch | met |
@@ -80,11 +81,13 @@ tree of commit 5da9591), the latch bench's nominal sample at each corner, schema
 At ss_cold the latch takes 2.4 ns from the lock for about 1 mV at its input and 3.50 ns at its
 slowest (0.015 mV).
 
-Row 7 and the row below it come from run mw of commit e4ac390 (the model bench at the four corners,
-against pa runs of the core with the extracted switch, bank and last driver stage): the model
-takes the switch over gate and drain voltage and the load trim with its buffered bits, and is
-compared at every SAR trial and calibrated word of the calibration at each corner (design note:
-the model read high at the words the calibration sets, while its row held).
+Row 7 and the row below it come from the model bench in that CI run: the model takes the switch
+over gate and drain voltage and the load trim with its buffered bits, and is compared with pa runs
+of the core at 5 ps steps at every SAR trial and calibrated word of the calibration at each corner
+(design note: the model read high at the words the calibration sets, while its row held). Against
+pa runs at 2 ps (run mw of commit e4ac390) it read 0.015, 0.039, 0.047 and 0.035 dB in row 7 and
+0.034, 0.025, 0.156 and 0.027 dB in the row below. The latch's 40 mismatch samples take 5 ps steps
+and its corner, sloped-drain and decision rows 2 ps.
 
 The forced-code map of the extracted core at every corner, trim and code (`doc/code_map.md`, one
 `make code-map` run on commit 5da9591, pa bench) puts the drain's crossing at the start of the
@@ -100,18 +103,18 @@ gives 8.69 to 8.76 dBm at codes 0 to 2, but there the track-and-hold does not fo
 gate SMP reaches only 1.15 V) and holds it 45 to 62 mV above its value at the gate's start, about
 100 to 140 mV at the drain (run sg: the pa bench with the latch enabled at forced codes, extracted
 core, schematic latch), so the latch reads codes 0 to 3 of trim 0 positive, the SAR ends at code
-0, and the rule goes on to trim 3, code 0 (7.29 dBm, 28.5 %, 1.982 V). At tt the same reading puts
+0, and the rule goes on to trim 3, code 0 (7.29 dBm, 28.5 %, 1.983 V in the CI run). At tt the same reading puts
 the latch's crossing one code above the drain's, at ss_hot and ff_cold one code below. At ff_cold the rule ends at trim 3, code 12,
 a code below that trim's crossing, but the run's peak drain
 voltage is 2.175 V against a steady 1.90 V at the final code. The calibration now runs up to
-three full SARs (about 630 ns), and the whole CI took 73 minutes on 8 cores, over its 50-minute aim
-(pending `ci_time`).
+three full SARs (about 630 ns), and the whole CI took 81 minutes on 8 cores, over the
+specification's 30-minute aim (pending `ci_time`).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and runs the whole calibration from power-up at tt (`cal`, about 35 minutes), printing the code, Pout, drain efficiency and peak drain voltage |
+| `make sim` | builds the logic and runs the whole calibration from power-up at tt (`cal`, 42 minutes in the CI run of commit f03e482, with the machine full), printing the code, Pout, drain efficiency and peak drain voltage |
 | `make test` | Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and, below it, each run's verdict with any failure that the pending list does not hold |
 | `make study` | the sizing study: 36 cases a point (switch corner, MIM and on-fraction) under the calibration's own trim and C1 rule, into `doc/sizing_study.md` |
 | `make layout` | the drawn blocks and their extracted netlists, into `build/layout/` |
