@@ -57,6 +57,10 @@ Fix
      about 0.2 mV, with the settling time the same to 0.1 ps.
    - The Python tests run side by side, one a core (pytest-xdist).
 
+   The scratch runs named above were made here at one corner each, with the configured netlists
+   (extracted switch, bank and last driver stage, the other blocks from their schematics), and
+   were not kept.
+
    A faster servo in the latch bench (32 decisions, steps shrinking with a 30 ns time constant)
    was tried and not taken: its trip at the typical corner read -12.9 mV against -5.1 mV, so the
    latch's trip still moves after 100 ns of dithering and the 48 decisions stay.
