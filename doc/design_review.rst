@@ -104,8 +104,9 @@ their run. Runs are ``signoff sim signoff/classe_pa.toml BENCH`` on the schemati
      - CPU time of the longest runs.
      - low
      - Benches save only measured nodes and take their measures in one pass (N2).
-     - cal about 4.5 minutes a corner, gap 4 minutes 56 seconds at tt and 7 minutes for all four
-       corners four at a time (wall, 8 cores, with other runs on the machine).
+     - CI run of commit f03e482 (extracted switch, bank and last driver stage): the calibration,
+       shared by the cal and gap benches, 12 to 51 minutes a corner with the machine full; the
+       whole CI 81 minutes on 8 cores (README results).
    * - S1
      - Capacitance-only extraction hides the switch straps' resistance.
      - medium
@@ -563,7 +564,9 @@ schematics.
      - medium
      - The rule takes at most 100 CLK_CAL periods; the cal bench stops 40 ns after DONE.
      - Logic bench: 38 to 98 periods. cal4: done at 269 ns at ss_hot (one SAR) and 624 ns
-       at ss_cold (three SARs). The cal bench's time-out is now 90 minutes.
+       at ss_cold (three SARs). CI run of commit f03e482: the calibration 12 minutes at ss_hot,
+       28 at ss_cold, 42 at tt and 51 at ff_cold, against the cal bench's 120-minute time-out; the
+       whole CI 81 minutes.
 
 Review of the changed plan, third version as built
 --------------------------------------------------

@@ -72,7 +72,9 @@ Result
    calibration ran once a corner, in 12 minutes at ss_hot, 28 at ss_cold, 42 at tt and 51 at
    ff_cold with the machine full, against 31 to 106 minutes for the cal bench and again for the
    gap bench before. Every figure repeats the CI run of commit 98f2f4c to the digits the README
-   shows, except those of the benches that now take 5 ps steps: the efficiency gap at ss_hot
-   1.51 against 1.52 points, the latch's offset sigma 5.78 against 5.82 mV, and the model rows,
-   and the peak drain voltage at ss_cold, 1.983 against 1.982 V. The CI is still over the
+   shows (extracted switch, bank and last driver stage, the other blocks from their schematics;
+   the model rows from the model), except those of the benches that now take 5 ps steps: the
+   efficiency gap at ss_hot 1.51 against 1.52 points, the latch's offset sigma 5.78 against
+   5.82 mV and the model rows; and the peak drain voltage at ss_cold, 1.983 against 1.982 V. The
+   CI is still over the
    specification's 30-minute aim (pending ``ci_time``).

@@ -103,11 +103,11 @@ gives 8.69 to 8.76 dBm at codes 0 to 2, but there the track-and-hold does not fo
 gate SMP reaches only 1.15 V) and holds it 45 to 62 mV above its value at the gate's start, about
 100 to 140 mV at the drain (run sg: the pa bench with the latch enabled at forced codes, extracted
 core, schematic latch), so the latch reads codes 0 to 3 of trim 0 positive, the SAR ends at code
-0, and the rule goes on to trim 3, code 0 (7.29 dBm, 28.5 %, 1.983 V in the CI run). At tt the same reading puts
+0, and the rule goes on to trim 3, code 0 (7.29 dBm, 28.5 %, 1.983 V in the CI run of commit f03e482). At tt the same reading puts
 the latch's crossing one code above the drain's, at ss_hot and ff_cold one code below. At ff_cold the rule ends at trim 3, code 12,
 a code below that trim's crossing, but the run's peak drain
 voltage is 2.175 V against a steady 1.90 V at the final code. The calibration now runs up to
-three full SARs (about 630 ns), and the whole CI took 81 minutes on 8 cores, over the
+three full SARs (about 630 ns), and the whole CI of commit f03e482 took 81 minutes on 8 cores, over the
 specification's 30-minute aim (pending `ci_time`).
 
 ## Commands
