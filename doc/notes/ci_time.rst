@@ -76,5 +76,4 @@ Result
    the model rows from the model), except those of the benches that now take 5 ps steps: the
    efficiency gap at ss_hot 1.51 against 1.52 points, the latch's offset sigma 5.78 against
    5.82 mV and the model rows; and the peak drain voltage at ss_cold, 1.983 against 1.982 V. The
-   CI is still over the
-   specification's 30-minute aim (pending ``ci_time``).
+   CI is still over the specification's 30-minute aim (pending ``ci_time``).
